@@ -6,16 +6,21 @@ SIGNOFF  ?= signoff
 BUILD    ?= build
 CORNER   ?= tt
 JOBS     ?= 4
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG   := signoff/crestcolumn.toml
+UNIT     := signoff/comparator_unit.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 COSIM_SOURCES := rtl/sar_logic_cosim.sv rtl/sar_logic.sv
-BENCHES := comparator_decision comparator_noise trim_search converter_levels converter_power \
-           sample_switch cdac_settle refgen_levels
+UNIT_BENCHES := comparator_decision comparator_noise
+BENCHES := trim_search converter_levels converter_power sample_switch cdac_settle refgen_levels
+CROSSINGS := ss_high_supply_cold ff_low_supply_hot ss_fast_passives ff_slow_passives
 
-.PHONY: all rtl cells test pytest signoff levels correction $(BENCHES) clean
+.PHONY: all rtl cells layout test pytest signoff levels correction span crossings \
+        $(UNIT_BENCHES) $(BENCHES) clean
 
-all: rtl cells
+all: rtl cells layout
 
 # Compile the co-simulated SAR logic
 rtl: $(BUILD)/rtl/sar_logic.vvp
@@ -29,13 +34,22 @@ cells:
 	$(PYTHON) cells/cdac.py
 	$(PYTHON) cells/refgen.py
 
+# Draw the comparator unit, always from scratch, so a patched script is never skipped
+layout:
+	@mkdir -p $(BUILD)/layout
+	@rm -f $(BUILD)/layout/comparator_unit.gds
+	@cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/comparator_unit.tcl \
+	    < /dev/null > magic.log 2>&1 || { tail -n 30 magic.log; exit 1; }
+	@grep "^comparator_unit:" $(BUILD)/layout/magic.log
+	@test -s $(BUILD)/layout/comparator_unit.gds
+
 # Run the Python tests, then every sign-off configuration
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    $(SIGNOFF) run $$config || status=1; \
@@ -43,16 +57,31 @@ signoff: rtl
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-# Convert the eight levels at one corner
+# Convert the eight levels at one corner and list them
 levels: converter_levels
+	@cat $(BUILD)/sim/converter_levels_$(CORNER)/spec/converter_levels/$(CORNER)/post.log
 
 # Run one bench at one corner (make comparator_decision CORNER=ss_cold)
 $(BENCHES): rtl
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) -j $(JOBS) --out $(BUILD)/sim/$@_$(CORNER)
 
+$(UNIT_BENCHES): layout
+	$(SIGNOFF) sim $(UNIT) $@ --corner $(CORNER) -j $(JOBS) --out $(BUILD)/sim/$@_$(CORNER)
+
+# Run each block's shortest bench at the crossings, outside CI
+crossings: rtl layout
+	@for corner in $(CROSSINGS); do \
+	    $(SIGNOFF) sim tb/crossings.toml sample_switch cdac_settle refgen_levels comparator_decision \
+	        --corner $$corner -j $(JOBS) --out $(BUILD)/crossings/$$corner || exit 1; \
+	done
+
 # Fit the typical two-point correction again
-correction: rtl
+correction: rtl layout
 	$(PYTHON) -m crestcolumn.correction --jobs $(JOBS)
+
+# Measure the input span that the converter covers at one corner
+span: rtl layout
+	$(PYTHON) -m crestcolumn.correction --span $(CORNER) --jobs $(JOBS)
 
 clean:
 	rm -rf $(BUILD)

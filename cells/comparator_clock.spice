@@ -20,8 +20,4 @@ XE2 ev nand_o vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 * 15 fF, with an edge near 60 ps
 XF1 ev_b ev vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=7.58 ps=7.58
 XF2 ev_b ev vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-
-* estimated wire loads, clock lines across the unit
-Cw_ev ev vss 5f
-Cw_evb ev_b vss 5f
 .ends comparator_clock

@@ -10,7 +10,7 @@ xlogic clk rst_n start comp_logic track_l dac7_l dac6_l dac5_l dac4_l dac3_l dac
 + sar_logic
 
 * Drive buffers, logic to analog
-* buf_8 on the three largest bit drivers, whose gates carry 15 to 60 fF
+* buf_8 on the three largest bit drivers, whose gates carry about 60 to 150 fF
 xbuf_track track_l vss vss vdd vdd track sky130_fd_sc_hd__buf_4
 xbuf_dac7 dac7_l vss vss vdd vdd d7 sky130_fd_sc_hd__buf_8
 xbuf_dac6 dac6_l vss vss vdd vdd d6 sky130_fd_sc_hd__buf_8

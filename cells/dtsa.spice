@@ -18,10 +18,10 @@ XM2 din inn tail1 vdd sky130_fd_pr__pfet_01v8_lvt w=45 l=0.35 ad=13.05 as=13.05 
 * reset 1/0.15 um: empties 40 fF in well under the 8 ns precharge half
 XN1 dip ev_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN2 din ev_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* integration capacitors 4x4 um MIM, about 35 fF, with the devices' 6 fF giving
-* about 40 fF on each node: G Cx of at least 97 fF at 85 C holds the noise to 0.45 mV
-XCI1 dip vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCI2 din vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* integration capacitors 3x3 um MIM, about 20 fF: with the devices' 6 fF and the drawn
+* wiring's 16 fF each node carries about 42 fF, so G Cx stays above 97 fF at 85 C
+XCI1 dip vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI2 din vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * Second stage
 * tail 1/0.15 um nfet: weak, so the hold devices win until the first stage moves
@@ -44,13 +44,4 @@ XOP outp latch_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XON outp latch_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNP outn latch_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNN outn latch_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* Estimated wire loads
-Cw_tail1 tail1 vss 4f
-Cw_dip dip vss 3f
-Cw_din din vss 3f
-Cw_latch_p latch_p vss 3f
-Cw_latch_n latch_n vss 3f
-Cw_outp outp vss 3f
-Cw_outn outn vss 3f
 .ends dtsa

@@ -68,6 +68,11 @@ def decode_frames(waves, vdd):
     return frames
 
 
+def ideal_code(vin):
+    """Code of an ideal converter over the 0.3 to 1.3 V span."""
+    return int(min(max(np.floor((vin - VREFN) / LSB), 0), CODES - 1))
+
+
 def corrected_voltage(code, correction):
     """Input voltage at the centre of a code, through the two-point correction."""
     low, high = correction["low_code"], correction["high_code"]
@@ -80,13 +85,29 @@ def error_lsb(vin, code, correction):
     return abs(corrected_voltage(code, correction) - vin) / LSB
 
 
-def gain_error_pct(frames):
-    """Raw gain error, from a straight-line fit of code against input."""
+def code_fit(frames):
+    """Slope in codes per volt and intercept of a straight line through the frames."""
     if len(frames) < 2:
-        raise MeasurementError("a gain needs at least two frames")
+        raise MeasurementError("a fit needs at least two frames")
     vins = np.array([vin for vin, _ in frames])
     codes = np.array([code for _, code in frames], dtype=float)
     if np.ptp(vins) < 10 * LSB:
-        raise MeasurementError("the input levels are too close together for a gain")
-    slope = np.polyfit(vins, codes, 1)[0]
+        raise MeasurementError("the input levels are too close together for a fit")
+    slope, intercept = np.polyfit(vins, codes, 1)
+    return slope, intercept
+
+
+def covered_span(frames):
+    """Estimated inputs at the lower edges of code 1 and code 255, from the straight-line fit.
+
+    A code k is read for inputs from its lower edge to the next, so the fitted line,
+    which passes through code centres, reaches k - 0.5 at that edge.
+    """
+    slope, intercept = code_fit(frames)
+    return tuple((code - 0.5 - intercept) / slope for code in (1, CODES - 1))
+
+
+def gain_error_pct(frames):
+    """Raw gain error, from a straight-line fit of code against input."""
+    slope, _ = code_fit(frames)
     return (slope / (CODES / SPAN) - 1.0) * 100.0

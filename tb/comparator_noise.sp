@@ -1,5 +1,4 @@
 * Comparator input noise, a .noise estimate
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/cells/sample_switch.spice
 .include $ROOT/cells/cdac.spice
 .include $ROOT/cells/comparator_unit.spice
@@ -88,9 +87,9 @@ Bdac_charge dac_charge 0 V = v(sample_top) - (128*v(xsample_dac.b7) + 64*v(xsamp
 + + 32*v(xsample_dac.b5) + 16*v(xsample_dac.b4) + 8*v(xsample_dac.b3) + 4*v(xsample_dac.b2)
 + + 2*v(xsample_dac.b1) + v(xsample_dac.b0) + v(track_refn))/256
 Bref_charge ref_charge 0 V = v(xsample_unit.ref) - (184*v(xsample_unit.xref.plate_p)
-+ + 179*v(track_refn) + 16*v(xsample_unit.xref.plate4) + 8*v(xsample_unit.xref.plate3)
++ + 178*v(track_refn) + 16*v(xsample_unit.xref.plate4) + 8*v(xsample_unit.xref.plate3)
 + + 4*v(xsample_unit.xref.plate2) + 2*v(xsample_unit.xref.plate1)
-+ + v(xsample_unit.xref.plate0))/394
++ + v(xsample_unit.xref.plate0))/393
 
 .control
 set num_threads=1
@@ -110,6 +109,10 @@ set kt_ref = "$&onoise_total"
 save v(vdd) v(comp) v(xdut.ev_b) v(xdut.outp) v(xdut.outn) v(xdut.xdtsa.dip) v(xdut.xdtsa.din)
 
 * find the trip point near 0.8 V by bisection on the first decision (60.3 ns)
+* Each transient starts with uic. Started from the computed operating point, some of
+* them stopped at their first step ("timestep too small") once the DAC drivers grew.
+* Three cycles of reset and tracking come before the first decision, so the start
+* state does not reach it.
 set lo = 0.76
 set hi = 0.84
 repeat 11
@@ -119,7 +122,7 @@ repeat 11
   alterparam v1 = $midv
   alterparam v2 = $midv
   reset
-  tran 20p 66n
+  tran 20p 66n uic
   meas tran supply FIND v(vdd) AT=1n
   meas tran cfirst FIND v(comp) AT=65.5n
   let up = cfirst gt supply/2
@@ -140,7 +143,7 @@ alterparam vtest = $&away
 alterparam v1 = $&above
 alterparam v2 = $&below
 reset
-tran 10p 100n
+tran 10p 100n uic
 
 * measure from the first stage's evaluate edge (ev_b falling) to the decision
 * Zeros are set first because a failed measure keeps the value it had, and a zero

@@ -1,5 +1,4 @@
 * crestcolumn converter harness
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include cells/sar_logic_cosim.spice
 .include cells/crestcolumn.spice
 

@@ -1,5 +1,4 @@
 * Reference generator levels, step and settling
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/cells/refgen.spice
 
 * supplies and reference rails
@@ -26,8 +25,10 @@ Vtrim0 trim0 0 PWL(0 0 224n 0 224.1n {vdd} 424n {vdd} 424.1n 0 624n 0 624.1n {vd
 
 Xref out ref_rst ref_set trim4 trim3 trim2 trim1 trim0 vrefp vrefn vdd 0 refgen
 
-* comparator input stand-in
-Cload out 0 30f
+* comparator input and output wiring stand-in
+* 30 fF of comparator input gate, and 10 fF for the drawn cell's output wiring,
+* which the schematic no longer carries
+Cload out 0 40f
 
 .control
 save v(out) v(vrefn)

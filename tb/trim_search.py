@@ -28,6 +28,11 @@ TOP = CODES - 1
 # First decision at the falling edge of C7, read 6 ns later
 STOP_NS = 83
 
+# Largest time step. Only the decision's final state is read. Against 20 ps steps, 50 ps
+# steps moved the trip points of two samples at tt by up to 0.25 mV, a tenth of the trim
+# step, and halve the run time.
+STEP_PS = 50
+
 
 def environment():
     try:
@@ -114,7 +119,7 @@ def search(half_uv, steps, label):
         "  set middle = \"$&middle\"",
         "  alterparam vin_uv = $middle",
         "  reset",
-        f"  tran 20p {STOP_NS}n",
+        f"  tran {STEP_PS}p {STOP_NS}n",
         "",
         "  * read the decision, then return to the const plot that holds the search state",
         "  let last = length(time) - 1",

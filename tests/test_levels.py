@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from crestcolumn.correction import parse_sweep, read_correction, transition_from_sweep
-from crestcolumn.levels import (LSB, MeasurementError, corrected_voltage, decode_frames, error_lsb,
-                                gain_error_pct, read_wrdata)
+from crestcolumn.levels import (LSB, MeasurementError, corrected_voltage, covered_span, decode_frames, error_lsb,
+                                gain_error_pct, ideal_code, read_wrdata)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 NAMES = ["vsrc", "track", "valid", "dout7", "dout6", "dout5", "dout4", "dout3", "dout2", "dout1", "dout0"]
@@ -109,3 +109,33 @@ def test_bad_inputs_fail():
         read_wrdata(os.path.join(CASES, "levels_truncated.dat"), NAMES)
     with pytest.raises(MeasurementError):
         read_wrdata(os.path.join(CASES, "no_such_file.dat"), NAMES)
+
+
+def test_ideal_code_edges():
+    print("checking ideal codes at the span's ends and one code edge")
+    assert ideal_code(0.35) == 12
+    assert ideal_code(0.3 + 13 * LSB + 1e-6) == 13
+    assert ideal_code(0.3 + 13 * LSB - 1e-6) == 12
+    assert ideal_code(0.2) == 0
+    assert ideal_code(1.3) == 255
+
+
+def test_covered_span_of_ideal_and_gained_converters():
+    print("checking the covered span of an ideal converter and of one with 2% gain")
+    levels = [0.35, 0.45, 0.55, 0.65, 0.95, 1.05, 1.15, 1.25]
+    ideal = [(vin, (vin - 0.3) / LSB - 0.5) for vin in levels]
+    low, high = covered_span(ideal)
+    assert low == pytest.approx(0.3 + LSB, abs=1e-9)
+    assert high == pytest.approx(0.3 + 255 * LSB, abs=1e-9)
+
+    # A 2% gain about 0.8 V narrows the span by 2% on each side
+    gained = [(vin, (0.5 + 1.02 * (vin - 0.8)) / LSB - 0.5) for vin in levels]
+    low, high = covered_span(gained)
+    assert low == pytest.approx(0.8 + (LSB - 0.5) / 1.02, abs=1e-9)
+    assert high == pytest.approx(0.8 + (255 * LSB - 0.5) / 1.02, abs=1e-9)
+    assert high - low < 0.99
+
+
+def test_covered_span_needs_spread_levels():
+    with pytest.raises(MeasurementError):
+        covered_span([(0.8, 128), (0.801, 128)])

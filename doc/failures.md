@@ -54,3 +54,71 @@ The tail fault first set the tail to 0.4 um, below the kit's 0.42 um minimum wid
 ## ngspice control-language traps in the benches
 
 Two habits of the control language broke early benches silently. A `<` or `>` inside `let` or `if` is taken as a redirection, so comparisons are written with `lt` and `gt`. Every `tran` opens a new plot, so vectors computed before it are out of scope afterwards, and the search state is kept in shell variables (`set`) instead.
+
+## Reference output wiring across the rows
+
+The first drawings of the reference generator interleaved main-P and main-N by row, and ran the common top plate along the row gaps or across them. Extraction then put 38 to 47 fF of wiring on the output, on top of the units. The units now alternate by column, so each column's bottom plates are one metal3 piece and the metal4 top-plate strip runs over its own column's plate. The output carries about 108 fF of wiring, of which 89 fF couples nearly equally to main-P and main-N and so hardly moves the midpoint. The rest acts like 10.4 fF to ground on refgen_levels against the extracted cell, which sets the parasitic allowance.
+
+## Metal3 notches between plate bridges
+
+Two separately drawn metal3 bridges beside one top-plate strip left a notch that broke Magic's met3.3c rule. Runs of same-net joins are now painted as one piece, with a corner fill only where all four sites share the net.
+
+## Port labels that were not ports
+
+`label NAME FILL LAYER` makes no port in this Magic (8.3.629), because FILL is read as a font name, and nothing warns. The scripts write `label NAME c LAYER` (or `center`) before `port make`.
+
+## Generator pads and small metal islands in the sense amplifier
+
+Magic's full rules found the tap straps' local interconnect overlap too small (li.5), the generator's metal1 pads on unused pair and dummy gates too small alone (met1.6), the capacitor's metal3 via island under the minimum area (met3.6), and the reset gate pad 0.13 um from a source column (met1.2). The straps were widened, the pads enlarged to 0.32 um squares, the island made 0.6 um square and the pad moved up.
+
+## Unequal and heavy wiring in the sense amplifier
+
+The first drawn dtsa had 16.99 and 16.31 fF of wiring on dip and din, 6.9 fF from dip to tail1, latch-node coupling to ev_b of 2.29 against 0.32 fF, and 2.53 fF between the two 25 um latch tracks, which cost 0.26 ns at ss_cold. The pair's source metal now stops near the tail1 bus (4.55 fF to tail1), the dip and din exits are mirrored, the latch tracks cross on the axis, and the ev_b track runs between them as a shield (0.72 fF).
+
+## Decision bench voided by its own warning
+
+comparator_decision printed "error: trip point ... outside" when a bisection ended at its window's edge. signoff treats any line starting with "error:" as an ngspice error and voids the run, so a fault that moved the trip point would have been a crash and not a catch. The line now says that the decision is counted as wrong, and the row fails through t_decide_ns.
+
+## Unit script called itself
+
+The comparator unit script defined a procedure named `port` inside its namespace, which shadowed Magic's own `port` command, so `port make` called the script's procedure again with the wrong arguments. The procedure is now `label_port`.
+
+## Latch nodes across the whole sense amplifier
+
+The first drawn dtsa placed the second stage on both sides of the input pair, so each latch node ran across the 31 um cell and carried about 9 fF of wiring, three times the schematic's estimate. On the extraction the latch nodes took 1.4 ns to split by 0.3 V at ss_cold against 0.8 ns on the schematic, and comparator_decision read 2.08 ns. The cross-coupled pair, hold pfets, output inverters and reset nfets now sit in one block below the pair, mirrored about the axis, and dip and din drop on metal4 from the capacitor top plates. Each latch node carries 4.2 fF, and the decision at ss_cold took 1.65 ns on the same tree. On the way, metal3 had to keep 1.34 um from the MIM capacitor (capm.11), and the nfet row moved up to clear the substrate tap (licon.14).
+
+## Integration nodes heavier than planned
+
+The drawn wiring added about 16 fF to each first-stage node, so the 4x4 um integration capacitors left about 57 fF where about 40 fF was planned, and the first stage integrated slower. The capacitors are now 3x3 um (about 20 fF), which brings each node back to about 42 fF. The noise estimate barely moved, because it stays far under its limit.
+
+## Comparator offset that followed the DAC drivers
+
+On the extracted unit the trip point at code 16 read -3.9 mV at tt, near 0 at ss_cold and -8.8 mV at ff_hot, a spread of 2.3 LSB, while the reference output itself moved by less than 3 mV. Three changes were tried on comparator_decision, each at tt, ss_cold and ff_hot:
+
+| Attempt | Change | Offset (trip less reference output) over the three corners |
+|---|---|---|
+| 1 | 1.5 pF more on the reference output (0.75 pF to main-P's plate, 0.75 pF to vrefn), so both inputs see about 5.2 pF | -4.5 to -1.3 mV, no better |
+| 2 | Every DAC driver four times the first cut's width | -0.6 to +0.8 mV |
+| 3 | DAC drivers sized for equal pfet and nfet time constants of 0.18 ns at ss_cold | -2.5 to -1.2 mV |
+
+The pair's turn-on kick reaches both inputs. The reference output's main-N plates sit on the vrefn rail, but the DAC's bottom plates reach theirs only through the bit drivers, so for the first nanosecond the top plate moves more than the reference, by an amount that grows with the kick's speed at ff_hot. Attempt 1 showed that capacitance alone is not the cause. Low-resistance drivers (attempts 2 and 3) remove most of the spread.
+
+## Trim search too slow on the extraction
+
+Each mismatch sample of trim_search runs 57 transients, and on the extracted unit one sample took 4.3 minutes of CPU, so 40 samples would have taken 22 minutes of the 8 cores. The transients now take steps of up to 50 ps instead of 20 ps. Only the final state of each decision is read, and two samples at tt moved by at most 0.25 mV (a tenth of the trim step) with the same trim codes, in half the time.
+
+## Noise deck stopped at its first step
+
+After the DAC drivers grew, some transients of comparator_noise stopped at their first time point with "timestep too small", at every corner, which voids the run. The same deck with the first-cut DAC ran clean. Gear integration, rshunt, a 5 ps step limit and raised Newton limits (itl3, itl4 and reltol 1e-4) each left failures in at least one case. The deck's transients now start with uic: three cycles of reset and tracking come before the first decision, so the start state does not reach it, and the failing ss_hot case then ran clean with the same noise figure.
+
+## Step out of C7 at ss_cold
+
+With drivers scaled by the bit's weight, the step out of C7 at ss_cold settled in 7.9 ns and was still 2.1 mV off at the C6 decision, because bit 6 drives 0.75 of C6 while bit 7 drives 0.5 of C7, and a pfet is 6.4 times weaker than an nfet of the same width there. Every pfet and nfet now gets the same time constant into its bit's actual load. At 0.5 ns the step still took 5.28 ns, at 0.33 ns it took 3.60 ns. The larger drivers move the reference rails through their 20 Ohm sources (vrefn up 26 mV, vrefp down 19 mV at ss_cold), which the reference generator's output follows to within 0.45 mV by the C6 decision.
+
+## Charge injection against the input
+
+The lvt transmission gate's injection grew with vin by 0.33 to 0.98% over the corners, and raw gain spread from 2.35 to 4.02%. A standard-Vt pfet of 48/0.15 um carries the same Ron with about half the gate area of the lvt 24/0.35 um device, and brought the slope to -0.07 to 0.39%. Half-size dummy switches on the top plate flattened the block bench's slope but made the converter's gain worse by 0.15%, because a dummy takes its charge at the top plate's voltage at the decisions, not at vin, so they were not used. Other pfet and nfet splits were equal or worse, or took Ron over 400 Ohm at ss_cold. The gain still spreads by about 1.4% over the corners, because the switch's overlap and the top plate's fixed parasitic do not follow the MIM capacitors over the capacitor corners.
+
+## Eight levels at ff_hot near the limit
+
+After the typical correction was refitted from the extracted unit, converter_levels read 0.43, 1.29, 1.00 and 1.91 LSB at tt, ss_cold, ss_hot and ff_hot, the last from code 248 at 1.25 V, where the raw gain is highest. The DAC's top-plate wiring estimate of 60 fF also counted the route inside the comparator unit, which its extraction now carries. It was set again from the drawn reference generator's extraction (see cells/cdac.py), to 35 fF.
