@@ -1,7 +1,7 @@
 # Comparator unit layout
 
 set here [file dirname [file normalize [info script]]]
-foreach block {refgen dtsa output_latch comparator_clock} {
+foreach block {rows refgen dtsa output_latch comparator_clock} {
     source [file join $here $block.tcl]
 }
 

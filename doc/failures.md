@@ -99,7 +99,7 @@ On the extracted unit the trip point at code 16 read -3.9 mV at tt, near 0 at ss
 |---|---|---|
 | 1 | 1.5 pF more on the reference output (0.75 pF to main-P's plate, 0.75 pF to vrefn), so both inputs see about 5.2 pF | -4.5 to -1.3 mV, no better |
 | 2 | Every DAC driver four times the first cut's width | -0.6 to +0.8 mV |
-| 3 | DAC drivers sized for equal pfet and nfet time constants of 0.18 ns at ss_cold | -2.5 to -1.2 mV |
+| 3 | DAC drivers sized for equal pfet and nfet time constants of 0.18 ns at ss_cold | -2.3 to -1.3 mV (at every corner, in the .ci/run of 2026-12-25) |
 
 The pair's turn-on kick reaches both inputs. The reference output's main-N plates sit on the vrefn rail, but the DAC's bottom plates reach theirs only through the bit drivers, so for the first nanosecond the top plate moves more than the reference, by an amount that grows with the kick's speed at ff_hot. Attempt 1 showed that capacitance alone is not the cause. Low-resistance drivers (attempts 2 and 3) remove most of the spread.
 
@@ -109,7 +109,7 @@ Each mismatch sample of trim_search runs 57 transients, and on the extracted uni
 
 ## Noise deck stopped at its first step
 
-After the DAC drivers grew, some transients of comparator_noise stopped at their first time point with "timestep too small", at every corner, which voids the run. The same deck with the first-cut DAC ran clean. Gear integration, rshunt, a 5 ps step limit and raised Newton limits (itl3, itl4 and reltol 1e-4) each left failures in at least one case. The deck's transients now start with uic: three cycles of reset and tracking come before the first decision, so the start state does not reach it, and the failing ss_hot case then ran clean with the same noise figure.
+After the DAC drivers grew, some transients of comparator_noise stopped at their first time point with "timestep too small", at every corner, which voids the run. The same deck with the first-cut DAC ran clean. Gear integration, rshunt, a 5 ps step limit and raised Newton limits (itl3, itl4 and reltol 1e-4) each left failures in at least one case. The deck's transients now start with uic: three cycles of reset and tracking come before the first decision, so the start state does not reach it, and the failing tt case then ran clean with the same noise figure.
 
 ## Step out of C7 at ss_cold
 
@@ -121,4 +121,4 @@ The lvt transmission gate's injection grew with vin by 0.33 to 0.98% over the co
 
 ## Eight levels at ff_hot near the limit
 
-After the typical correction was refitted from the extracted unit, converter_levels read 0.43, 1.29, 1.00 and 1.91 LSB at tt, ss_cold, ss_hot and ff_hot, the last from code 248 at 1.25 V, where the raw gain is highest. The DAC's top-plate wiring estimate of 60 fF also counted the route inside the comparator unit, which its extraction now carries. It was set again from the drawn reference generator's extraction (see cells/cdac.py), to 35 fF.
+After the typical correction was refitted from the extracted unit, converter_levels read 0.43, 1.29, 1.00 and 1.91 LSB at tt, ss_cold, ss_hot and ff_hot, the last from code 248 at 1.25 V, where the raw gain is highest. The DAC's top-plate wiring estimate of 60 fF also counted the route inside the comparator unit, which its extraction now carries. It was set again from the drawn reference generator's extraction (see cells/cdac.py), to 35 fF, and the correction was refitted. The levels then read 0.76, 1.20, 0.98 and 1.51 LSB in the .ci/run of 2026-12-25. The 1 LSB design target is still missed at ss_cold and ff_hot, because the raw gain spreads by 1.45% over the corners.
