@@ -62,7 +62,7 @@ levels: converter_levels
 	@cat $(BUILD)/sim/converter_levels_$(CORNER)/spec/converter_levels/$(CORNER)/post.log
 
 # Run one bench at one corner (make comparator_decision CORNER=ss_cold)
-$(BENCHES): rtl
+$(BENCHES): rtl layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) -j $(JOBS) --out $(BUILD)/sim/$@_$(CORNER)
 
 $(UNIT_BENCHES): layout
