@@ -6,13 +6,14 @@ foreach block {rows refgen dtsa output_latch comparator_clock} {
 }
 
 namespace eval ::crest::comparator_unit {
-    # block origins in um; the sense amplifier sits right of the reference generator
-    # with the clock and the latch below it, where its control and output pins face
+    # Set the block origins in um. The sense amplifier sits right of the reference
+    # generator, with the clock and the latch below it, where its pins face. The clock's
+    # x puts its ev pin straight under the sense amplifier's.
     variable dtsa_at {140 30}
     variable clock_at {147.98 14}
     variable latch_at {172 15}
 
-    # supply straps: two rails over the top, two columns on the right
+    # Set the supply straps, two rails over the top and two columns on the right
     variable vss_rail {103 104.5}
     variable vdd_rail {106 107.5}
     variable vdd_column {186 187.5}
@@ -38,7 +39,7 @@ proc ::crest::comparator_unit::pin {ports name origin} {
     return [list $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
 }
 
-# Centre of a pin along x, and its top and bottom edges
+# Centre of a pin along x
 proc ::crest::comparator_unit::centre_x {pin} {
     return [expr {([lindex $pin 1] + [lindex $pin 3]) / 2.0}]
 }
