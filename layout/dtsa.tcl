@@ -99,14 +99,9 @@ proc ::crest::dtsa::vwire {layer x y0 y1} {
     rect $layer [expr {$x - 0.15}] [expr {min($y0, $y1)}] [expr {$x + 0.15}] [expr {max($y0, $y1)}]
 }
 
-# Paint a strap over taps
-proc ::crest::dtsa::strap {x0 x1 y0 y1 tap contact} {
-    set yc [expr {($y0 + $y1) / 2.0}]
-    rect m1 $x0 $y0 $x1 $y1
-    rect $tap [expr {$x0 + 0.2}] [expr {$yc - 0.205}] [expr {$x1 - 0.2}] [expr {$yc + 0.205}]
-    rect li [expr {$x0 + 0.24}] [expr {$yc - 0.085}] [expr {$x1 - 0.24}] [expr {$yc + 0.085}]
-    rect $contact [expr {$x0 + 0.32}] [expr {$yc - 0.085}] [expr {$x1 - 0.32}] [expr {$yc + 0.085}]
-    rect mcon [expr {$x0 + 0.4}] [expr {$yc - 0.085}] [expr {$x1 - 0.4}] [expr {$yc + 0.085}]
+# Take the supply straps over taps from the row cells
+namespace eval ::crest::dtsa {
+    namespace import ::crest::rows::strap
 }
 
 # Place one side of the second stage (side -1 is the left, mirrored on the right)
