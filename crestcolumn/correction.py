@@ -140,7 +140,7 @@ def write_correction(path, values, command):
             out.write(f"{key} = {int(value)}\n" if key.endswith("code") else f"{key} = {value:.6f}\n")
 
 
-def covered_span(corner, jobs, steps):
+def measure_span(corner, jobs, steps):
     """Input voltages of the edges of code 1 and code 255 at one corner, to a quarter LSB."""
     print(f"searching the edges of codes {SPAN_CODES[0]} and {SPAN_CODES[1]} at {corner}", flush=True)
     centres = {code: VREFN + code * LSB for code in SPAN_CODES}
@@ -158,7 +158,7 @@ def main():
     arguments = parser.parse_args()
 
     if arguments.span:
-        low, high = covered_span(arguments.span, arguments.jobs, arguments.steps)
+        low, high = measure_span(arguments.span, arguments.jobs, arguments.steps)
         print(f"span_low_v = {low:.4f}")
         print(f"span_high_v = {high:.4f}")
         return

@@ -7,7 +7,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from crestcolumn.correction import read_correction
-from crestcolumn.levels import MeasurementError, decode_frames, covered_span, error_lsb, gain_error_pct, ideal_code, read_wrdata
+from crestcolumn.levels import (MeasurementError, covered_span, decode_frames, error_lsb, gain_error_pct,
+                                ideal_code, read_wrdata)
 
 NAMES = ["vsrc", "track", "valid", "dout7", "dout6", "dout5", "dout4", "dout3", "dout2", "dout1", "dout0"]
 LEVELS = 8
