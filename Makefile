@@ -14,11 +14,12 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 COSIM_SOURCES := rtl/sar_logic_cosim.sv rtl/sar_logic.sv
 UNIT_BENCHES := comparator_decision comparator_noise
-BENCHES := trim_search converter_levels converter_power sample_switch cdac_settle refgen_levels
+BENCHES := trim_search converter_levels converter_levels_cosim converter_power model sample_switch cdac_settle \
+           refgen_levels logic_bench logic_reset
 CROSSINGS := ss_high_supply_cold ff_low_supply_hot ss_fast_passives ff_slow_passives
 
-.PHONY: all rtl cells layout test pytest signoff levels correction span crossings \
-        $(UNIT_BENCHES) $(BENCHES) clean
+.PHONY: all rtl cells layout flow test pytest signoff levels levels_cosim correction span crossings \
+        logic_flow plots $(UNIT_BENCHES) $(BENCHES) clean
 
 all: rtl cells layout
 
@@ -49,7 +50,7 @@ test: pytest layout signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout flow
 	@status=0; for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    $(SIGNOFF) run $$config || status=1; \
@@ -57,13 +58,29 @@ signoff: rtl layout
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-# Convert the eight levels at one corner and list them
+# Run the SAR logic through the stock flow and write its netlist for ngspice
+flow:
+	flow/run.sh
+
+# Convert the eight levels at one corner and list them, with the routed logic on transistors
 levels: converter_levels
 	@cat $(BUILD)/sim/converter_levels_$(CORNER)/spec/converter_levels/$(CORNER)/post.log
+
+# The same with the SAR logic co-simulated as RTL through d_cosim
+levels_cosim: converter_levels_cosim
+	@cat $(BUILD)/sim/converter_levels_cosim_$(CORNER)/spec/converter_levels_cosim/$(CORNER)/post.log
 
 # Run one bench at one corner (make comparator_decision CORNER=ss_cold)
 $(BENCHES): rtl layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) -j $(JOBS) --out $(BUILD)/sim/$@_$(CORNER)
+
+# Time the routed logic at the slow and fast Liberty corners
+logic_flow: flow
+	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --out $(BUILD)/sim/$@
+
+# Draw the datasheet's plots from the last sign-off run
+plots:
+	$(PYTHON) doc/plots.py --runs $(BUILD)/signoff --out doc
 
 $(UNIT_BENCHES): layout
 	$(SIGNOFF) sim $(UNIT) $@ --corner $(CORNER) -j $(JOBS) --out $(BUILD)/sim/$@_$(CORNER)

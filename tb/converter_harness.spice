@@ -1,5 +1,6 @@
 * crestcolumn converter harness
-.include cells/sar_logic_cosim.spice
+* The deck that includes this file includes the SAR logic first: the routed
+* netlist (cells/sar_logic.spice) or the co-simulated RTL (cells/sar_logic_cosim.spice).
 .include cells/crestcolumn.spice
 
 * 60 MHz clock, frame of 12 cycles

@@ -1,24 +1,15 @@
-converter_levels: eight input levels through 1 kOhm at 60 MHz
-
-* Levels alternate low and high so that every frame steps by 0.6 V or more,
-* the first frame after reset included (0.3 V before it). Each new level is
-* applied in the middle of the previous conversion, while the switch is open.
+converter_levels: eight input levels through 1 kOhm at 60 MHz, routed logic on transistors
+.include cells/sar_logic.spice
 .include tb/converter_harness.spice
-
-.param lv1=0.95 lv2=0.35 lv3=1.05 lv4=0.45 lv5=1.15 lv6=0.55 lv7=1.25 lv8=0.65
-.param tstep1={tstart+3*tper} tframe={12*tper} tmid={tstart+11*tper}
-vin vsrc 0 pwl(0 0.3 {tstep1} 0.3 {tstep1+1n} {lv1}
-+ {tmid} {lv1} {tmid+1n} {lv2}
-+ {tmid+tframe} {lv2} {tmid+tframe+1n} {lv3}
-+ {tmid+2*tframe} {lv3} {tmid+2*tframe+1n} {lv4}
-+ {tmid+3*tframe} {lv4} {tmid+3*tframe+1n} {lv5}
-+ {tmid+4*tframe} {lv5} {tmid+4*tframe+1n} {lv6}
-+ {tmid+5*tframe} {lv6} {tmid+5*tframe+1n} {lv7}
-+ {tmid+6*tframe} {lv7} {tmid+6*tframe+1n} {lv8})
+.include tb/converter_levels_input.spice
 
 .control
 save v(vsrc) v(xdut.track) v(valid) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-tran 20p 1.70u
+* KLU and steps of up to 200 ps between edges: the routed logic's cell transistors
+* outnumber the analog devices several times, and at 20 ps steps the eight levels
+* took over 30 minutes. At tt the codes matched a 50 ps run exactly.
+option klu
+tran 50p 1.70u 0 200p
 wrdata levels.dat v(vsrc) v(xdut.track) v(valid) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 .endc
 .end

@@ -1,9 +1,8 @@
 converter_power: supply and reference power over whole frames at 5 MS/s
 
-* The SAR logic runs as RTL through d_cosim and draws no supply current, so the
-* deck prints analog_uw (analog blocks, kit buffers and clock buffer) and leaves
-* power_uw, which must include the logic, unprinted until the synthesised logic
-* runs on transistors.
+* The routed SAR logic runs on the kit's cell transistors and shares vdd with the
+* analog blocks, the top cell's buffers and the clock buffer.
+.include cells/sar_logic.spice
 .include tb/converter_harness.spice
 
 * Levels alternate low and high, one a frame, changed while the switch is open
@@ -14,7 +13,10 @@ vin vsrc 0 pwl(0 0.35 {tmid+tframe} 0.35 {tmid+tframe+1n} 1.25
 
 .control
 save i(vdd) i(vrefp_src) i(vrefn_src) v(vdd) v(vrefp_src) v(vrefn_src)
-tran 50p 0.95u
+* KLU and steps of up to 200 ps between edges, as in converter_levels, because the
+* routed logic's cell transistors set the run time
+option klu
+tran 50p 0.95u 0 200p
 
 * Average over three frames, from the rising edge that samples the second frame
 let tper = 1/60e6
@@ -27,14 +29,17 @@ meas tran avg_vdd AVG p_vdd FROM=$&t_from TO=$&t_to
 meas tran avg_refp AVG p_refp FROM=$&t_from TO=$&t_to
 meas tran avg_refn AVG p_refn FROM=$&t_from TO=$&t_to
 
-* Report the parts and the analog sum
+* Report the parts and the sum
+* The vrefn rail takes charge back from the array, so its source delivers negative
+* power. The sum counts each rail at its magnitude, since a real reference buffer
+* burns power to sink that current too.
 let vdd_uw = avg_vdd*1e6
 let vrefp_uw = avg_refp*1e6
 let vrefn_uw = avg_refn*1e6
-let analog_uw = vdd_uw + vrefp_uw + vrefn_uw
+let power_uw = abs(vdd_uw) + abs(vrefp_uw) + abs(vrefn_uw)
 print vdd_uw
 print vrefp_uw
 print vrefn_uw
-print analog_uw
+print power_uw
 .endc
 .end

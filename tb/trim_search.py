@@ -8,6 +8,7 @@ import time
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
+from crestcolumn import bench
 from crestcolumn.levels import MeasurementError
 from crestcolumn.trim import CODES, UNTRIMMED, figures_from_offsets, offsets_mv, parse_search
 
@@ -35,18 +36,9 @@ STEP_PS = 50
 
 
 def environment():
-    try:
-        return {
-            "folder": os.environ["SIGNOFF_DIR"],
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "vrefp": float(os.environ["SIGNOFF_VREFP"]),
-            "vrefn": float(os.environ["SIGNOFF_VREFN"]),
-            "label": " ".join(filter(None, (os.environ.get("SIGNOFF_CORNER", ""),
-                                            os.environ.get("SIGNOFF_SEED", "")))),
-        }
-    except (KeyError, ValueError) as error:
-        raise MeasurementError(f"signoff environment incomplete: {error}") from error
+    setting = bench.environment()
+    setting["label"] = " ".join(filter(None, (setting["corner"], setting["seed"])))
+    return setting
 
 
 CIRCUIT = """\

@@ -122,3 +122,15 @@ The lvt transmission gate's injection grew with vin by 0.33 to 0.98% over the co
 ## Eight levels at ff_hot near the limit
 
 After the typical correction was refitted from the extracted unit, converter_levels read 0.43, 1.29, 1.00 and 1.91 LSB at tt, ss_cold, ss_hot and ff_hot, the last from code 248 at 1.25 V, where the raw gain is highest. The DAC's top-plate wiring estimate of 60 fF also counted the route inside the comparator unit, which its extraction now carries. It was set again from the drawn reference generator's extraction (see cells/cdac.py), to 35 fF, and the correction was refitted. The levels then read 0.76, 1.20, 0.98 and 1.51 LSB in the .ci/run of 2026-12-25. The 1 LSB design target is still missed at ss_cold and ff_hot, because the raw gain spreads by 1.45% over the corners.
+
+## Set-type flip-flops over the control outputs' budget
+
+The first pass of the stock flow mapped the bits that reset high (track, ref_rst and dac[6:0]) to set-type flip-flops. Their clock-to-output at ss_n40C_1v60 is 1.37 ns, about 0.5 ns longer than the reset type's, and track and dac[6:0] missed their port budgets by up to 0.45 ns. The flow now keeps set-type flip-flops out of synthesis (DONT_USE_CELLS in flow/config.mk), so synthesis stores those bits inverted in reset-type flip-flops with an inverter after each. The RTL is unchanged, and logic_bench and logic_reset still pass on it.
+
+## Control port edges slower than the budgets assumed
+
+The port budgets were first derived with the top cell's buffers driven by a 0.15 ns edge, but the routed ports showed edges up to 0.41 ns, which the flow's repair leaves alone on an output port. The budgets now take each buffer's delay at a 0.3 ns input edge, and flow/post_cts.tcl sizes each control port's driver to meet that edge. logic_flow fails if any control port's edge is above it.
+
+## Routed logic too slow to simulate
+
+With the routed logic on the kit's cell transistors, converter_levels had not finished its 1.7 us after 30 minutes at tt and stopped at signoff's time-out, against about 4 minutes with the co-simulated RTL. The logic's roughly 1,400 transistors outnumber the analog devices several times, and at 20 ps steps ngspice evaluated them about 85,000 times. The converter decks now use KLU and steps of up to 200 ps between edges (tran 50p, tmax 200p), and the time-step control still resolves every edge. At tt the eight codes matched a run at 50 ps steps exactly, and the run took about 5 minutes.
