@@ -10,7 +10,6 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG   := signoff/crestcolumn.toml
 UNIT     := signoff/comparator_unit.toml
-CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 COSIM_SOURCES := rtl/sar_logic_cosim.sv rtl/sar_logic.sv
 UNIT_BENCHES := comparator_decision comparator_noise
@@ -50,11 +49,28 @@ test: pytest layout signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout flow
-	@status=0; for config in $(CONFIGS); do \
-	    echo "signoff run $$config"; \
-	    $(SIGNOFF) run $$config || status=1; \
+# Both configurations run at once, with the flow ahead of the converter's, so that the
+# comparator unit's runs fill the cores that the converter's last runs leave idle. Each
+# log is printed whole when its run ends.
+signoff: rtl layout
+	@mkdir -p $(BUILD)/logs
+	@rm -f $(BUILD)/logs/comparator_unit.status
+	@echo "signoff run $(UNIT) and, after make flow, $(CONFIG); logs in $(BUILD)/logs"
+	@( $(SIGNOFF) run $(UNIT) > $(BUILD)/logs/comparator_unit.log 2>&1; echo $$? > $(BUILD)/logs/comparator_unit.status ) &
+	@status=0; \
+	if $(MAKE) --no-print-directory flow > $(BUILD)/logs/flow.log 2>&1; then \
+	    grep "^flow:\|^spice_netlist:" $(BUILD)/logs/flow.log; \
+	    $(SIGNOFF) run $(CONFIG) > $(BUILD)/logs/crestcolumn.log 2>&1 || status=1; \
+	    echo "signoff run $(CONFIG) ended"; \
+	else \
+	    tail -n 40 $(BUILD)/logs/flow.log; echo "make flow failed"; status=1; \
+	fi; \
+	while [ ! -s $(BUILD)/logs/comparator_unit.status ]; do sleep 5; done; \
+	for name in comparator_unit crestcolumn; do \
+	    echo "signoff run signoff/$$name.toml"; \
+	    cat $(BUILD)/logs/$$name.log 2>/dev/null || status=1; \
 	done; \
+	[ "$$(cat $(BUILD)/logs/comparator_unit.status)" = 0 ] || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
