@@ -5,14 +5,15 @@ The architecture was reviewed against the specification and the locked limits be
 circuit was drawn, and a second review of the plan added R10 to R12. R13 records why the
 comparator's input pair departs from the plan. R14 to R21 come from the review of the first
 converter, which was read, run as a newcomer would and run at ss_cold on inputs that its
-benches do not use. Each finding below names its failing case, the fix that the design
+benches do not use. R20 sets the logic's timing budget at the analog interface. Each finding below names its failing case, the fix that the design
 carries, and the bench or run that shows it. The status says what the current database
 shows: *shown* where the named run was made and holds, *open* where it was made and misses,
 and *not built yet* where the part that would show it does not exist.
 
-Unless a status says otherwise, its figures come from the sign-off runs of the .ci/run of 2026-12-25 on a clean clone of the commit "Comparator unit drawn in Magic and judged on its extraction" (reports build/signoff/comparator_unit and build/signoff/crestcolumn), in which the
-comparator unit is its extracted layout and the sample switch and the DAC are schematics
-with estimated wire loads.
+Unless a status says otherwise, its figures come from the sign-off runs of the .ci/run of 2026-12-25 on a clean clone of the commit "Model with its own block runs, linearity and spectrum; logic bench, reset test and stock flow; routed logic on transistors in the converter benches" (reports build/signoff/comparator_unit and build/signoff/crestcolumn), in which the
+comparator unit is its extracted layout, the sample switch and the DAC are schematics
+with estimated wire loads, and the SAR logic is the flow's routed netlist on the kit's
+cell transistors.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +32,7 @@ with estimated wire loads.
      - 3 um units (20 fF, 0.94%), Ct about 5.1 pF. The model draws each unit's mismatch from
        the kit's coefficient.
      - model dnl_lsb at the worst corner, mismatch run of cdac_settle
-     - not built yet (model)
+     - shown by the model: dnl_lsb 0.39 LSB at worst (tt), the worst of 100 seeded draws of every unit at each corner. The mismatch run of cdac_settle was not made
    * - R2
      - Read as a state table, the frame loads dac[7] on the edge into C7 from a stale
        decision, so 1.0 V converts to 127.
@@ -39,7 +40,7 @@ with estimated wire loads.
      - The frame is defined edge by edge, and dout takes {dac[7:1], comp} on the edge out of
        C0.
      - converter_levels (first frame after reset counted), logic_bench
-     - shown on converter_levels at tt (all eight levels within 0.76 LSB, the first frame after reset counted); logic_bench not built yet
+     - shown on converter_levels at tt (all eight levels within 0.50 LSB, the first frame after reset counted) and by logic_bench (0 failures in 772 conversions, 728 with the planted wrong-bit fault)
    * - R3
      - The corner accuracy budget left out quantization, and a correction fitted to integer
        codes adds up to 0.5 LSB more.
@@ -47,7 +48,7 @@ with estimated wire loads.
      - The typical correction is fitted to transition voltages from a fine input search at
        tt, and errors are taken from the ideal code's centre.
      - converter_levels at every corner with tb/correction_tt.txt
-     - shown: tb/correction_tt.txt refitted by the fine search with the extracted unit, converter_levels within 0.76 LSB at tt and 1.51 LSB at worst (ff_hot)
+     - shown: tb/correction_tt.txt refitted by the fine search with the extracted unit and the routed logic, converter_levels within 0.50 LSB at tt and 1.53 LSB at worst (ff_hot)
    * - R4
      - No block run gave the model its gain or mismatch, and a model fitted to
        converter_levels would agree by construction.
@@ -55,7 +56,7 @@ with estimated wire loads.
      - The model runs its own block simulations at each corner and its own eight-level
        transistor run.
      - model bench at every corner, sample_switch and cdac_settle
-     - not built yet (model)
+     - shown: the model measures the eight weights, a (0.975 to 0.981), the sampling residual at 0.35, 0.8 and 1.25 V in clocked frames, the reference drift over the eight decisions, the first decision's trip point and the .noise estimate in its own runs at each corner, and agrees with its own eight-level run within 1 code at every corner (0 at ss_cold). It reads one code high on 8 of the 32 conversions and never low, about 1 mV of trip point that the comparator gains after its first decision of a frame (doc/datasheet.md)
    * - R5
      - After a trip-point search the latch already holds the next decision's sign, so the
        decision-time measure times nothing.
@@ -71,7 +72,7 @@ with estimated wire loads.
      - Transmission gate of an lvt 24/0.15 um nfet and a standard-Vt 48/0.15 um pfet,
        under 400 Ohm over 0.25 to 1.35 V at ss_cold, and four tracking cycles.
      - sample_switch at ss_cold, converter_levels with 0.6 V steps
-     - shown: worst Ron 373 Ohm at 1.04 V at ss_cold and 134 Ohm at 1.18 V at tt (sample_switch, signoff sim on the same commit), at most 373 Ohm at the crossings
+     - shown: worst Ron 373 Ohm at 1.04 V at ss_cold and 134 Ohm at 1.18 V at tt (sample_switch, signoff sim on the commit "Comparator unit drawn in Magic and judged on its extraction", blocks unchanged since), at most 373 Ohm at the crossings
    * - R7
      - The 3 fF unit that a 2.5 mV step needs can't be drawn, and mixed plate sizes drift
        over the capacitor corners.
@@ -115,7 +116,7 @@ with estimated wire loads.
      - The flow constrains the latest arrival of the control outputs and of comp from the
        clk pin, clock tree included, and converter_levels applies the routed output delays.
      - logic_flow, converter_levels with routed delays
-     - not built yet (logic flow)
+     - shown: every control output and comp is constrained from the clk pin with the tree built, setup slack 0.009 ns at the slow Liberty corner and 1.070 ns at the fast one, and converter_levels runs the routed netlist with each net's routed capacitance (see R20)
    * - R12
      - The model's DNL uses ideal binary weights, so a 32-unit bit built from 31 units
        (missing codes, DNL of -1 LSB) still passes dnl_lsb.
@@ -123,7 +124,7 @@ with estimated wire loads.
      - The model measures all eight bit weights from cells/cdac.spice at each corner and
        applies the random mismatch to those weights.
      - model dnl_lsb, planted fault on the 32-unit bit
-     - not built yet (model)
+     - shown: dnl_lsb 0.37 to 0.39 LSB over the corners, and with bit 5 built from 31 units 1.34 to 1.40 LSB at every corner (faults check)
    * - R13
      - The plan's NMOS input pair has too little overdrive at 0.555 V common mode. At
        ss_cold a 16/0.25 um lvt device carries 4.5 uA there, and the first dtsa took
@@ -148,7 +149,7 @@ with estimated wire loads.
        (every decision 1, then every decision 0) from the clk pin through flip-flops and
        the kit buffers, with the comparator unit and the switch on the top plate.
      - cdac_settle at ss_cold and at the crossings
-     - shown: worst decision step settled to 1 mV 2.27 ns after the driver input and 2.72 ns after the clk pin at ss_cold, 0.08 mV from its final value at the decisions (cdac_settle, signoff sim on the same commit); 1.54 to 1.96 ns at the crossings
+     - shown: worst decision step settled to 1 mV 2.27 ns after the driver input and 2.72 ns after the clk pin at ss_cold, 0.08 mV from its final value at the decisions (cdac_settle, signoff sim on the commit "Comparator unit drawn in Magic and judged on its extraction", blocks unchanged since); 1.54 to 1.96 ns at the crossings
    * - R15
      - The raw full scale does not cover the input span: at tt the edge of code 1 was at
        0.318 V and that of code 255 at 1.283 V.
@@ -158,7 +159,7 @@ with estimated wire loads.
        every corner from the straight-line fit of the eight levels and stated in the
        README as a limitation.
      - converter_levels (span_low_v, span_high_v) at every corner
-     - shown as a limitation: the edges of codes 1 and 255 lie at 0.316 and 1.286 V at tt and at 0.319 and 1.280 V at ff_hot, the narrowest (README, Limitations)
+     - shown as a limitation: the edges of codes 1 and 255 lie at 0.314 and 1.286 V at tt and at 0.317 and 1.280 V at ff_hot, the narrowest (doc/datasheet.md, Input span)
    * - R16
      - Review statuses quoted an earlier design (decision times of 1.09 and 1.47 ns, an
        untrimmed offset of -21.0 to 5.8 mV).
@@ -194,7 +195,20 @@ with estimated wire loads.
        which removed most of the comparator's offset drift on the extraction. The typical
        correction was refitted from the extracted unit.
      - converter_levels at every corner, sample_switch, comparator_decision
-     - open as a design target: the eight levels read 0.76, 1.20, 0.98 and 1.51 LSB at tt, ss_cold, ss_hot and ff_hot, within the 2 LSB limit but over the 1 LSB target at ss_cold and ff_hot. The injection slope fell from 0.66 to 0.17% at tt and from 0.33 to -0.07% at ss_cold, but the raw gain still spreads from 1.78 to 3.23%, against 0.43%, because the switch's overlap and the top plate's fixed parasitic do not follow the MIM capacitors. The trip point at code 16 reads -0.43, 1.06, 0.90 and -2.62 mV, of which the reference output at code 16 accounts for 1.15, 2.32, 2.39 and -0.30 mV. doc/failures.md records the attempts
+     - open as a design target: the eight levels read 0.50, 1.19, 0.98 and 1.53 LSB at tt, ss_cold, ss_hot and ff_hot, within the 2 LSB limit but over the 1 LSB target at ss_cold and ff_hot. The injection slope fell from 0.66 to 0.17% at tt and from 0.33 to -0.07% at ss_cold, but the raw gain still spreads from 1.94 to 3.06%, against 0.43%, because the switch's overlap and the top plate's fixed parasitic do not follow the MIM capacitors. The trip point at code 16 reads -0.43, 1.06, 0.90 and -2.62 mV, of which the reference output at code 16 accounts for 1.15, 2.32, 2.39 and -0.30 mV. The model carries the injection as gain and bow from three inputs at each corner (0.146, -0.010, 0.104 and 0.449% of gain). doc/failures.md records the attempts
+   * - R20
+     - At the slow Liberty corner that covers 1.71 V (1.60 V), a set-type flip-flop takes 1.0
+       to 1.36 ns from clock to output, and with the clock and output buffers the path to the
+       DAC gates takes 1.4 to 1.9 ns before the derate, against 1.5 ns planned.
+     - high
+     - The clk pin to moving bottom plates gets 2.3 ns at the slow Liberty corner, then 5.0 ns
+       of settling at ss_cold and 1.0 ns of margin. Each control output port is bounded at 2.3
+       ns less its top-cell buffer's delay and 0.1 ns for the driver (1.59 to 1.78 ns), comp
+       arrives 2.8 ns after the falling edge, and the flow keeps set-type flip-flops out, so
+       the bits that reset high are stored inverted in reset-type ones.
+     - logic_flow setup slack with the output constraints, converter_levels with the routed
+       netlist on transistors
+     - shown: setup slack 0.009 ns at ss_n40C_1v60 (the slower of the two 1.60 V files) and 1.070 ns at ff_n40C_1v95, hold 0.594 and 0.325 ns, with a 5% derate. The latest control output (dac[6]) arrives at 1.661 ns against 1.670 ns. converter_levels with the routed netlist reads 0.50, 1.19, 0.98 and 1.53 LSB. The margin at the slow corner is thin, and doc/failures.md records how the flip-flops and the port drivers were chosen
    * - R21
      - The planted tail fault narrowed the tail in the schematic only, so once decision time
        is judged on the extraction it would pass or stop LVS.

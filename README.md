@@ -13,66 +13,17 @@ crestcolumn is one column of an 8-bit, 5 MS/s charge-redistribution SAR ADC for 
                         +--> dout[7:0], valid
 ```
 
-## Ports
+## Status
 
-| Port | Direction | Meaning |
-|---|---|---|
-| vin | in | Analog input, 0.3 to 1.3 V |
-| vrefp, vrefn | in | Reference rails, 1.3 and 0.3 V at every corner |
-| clk | in | 60 MHz, 50% duty |
-| rst_n | in | Asynchronous reset, active low |
-| start | in | Sampled on a rising edge. Held high, frames run back to back at 5 MS/s |
-| trim[4:0] | in | Reference generator trim code |
-| dout[7:0], valid | out | Code and its strobe |
-| vdd, vss | supply | 1.71 to 1.89 V |
+The datasheet, doc/datasheet.md, describes how to use the IP and gives every figure of the specification at every corner, with its source (model, schematic or extracted layout) and the run that made it. In the `.ci/run` of 2026-12-25 on a clean clone of the commit "Model with its own block runs, linearity and spectrum; logic bench, reset test and stock flow; routed logic on transistors in the converter benches", both sign-off configurations ended SIGNOFF PASS, and every row of the specification was met:
 
-## Results
+- The comparator unit is drawn in Magic and judged on its extraction (signoff/comparator_unit.toml). It passes DRC and LVS, decides within 1.72 ns at 1 mV and has 0.138 mV of input noise at worst.
+- The converter (signoff/crestcolumn.toml) runs with the extracted comparator unit, the sample switch and the DAC as schematics with estimated wire loads, and the SAR logic as the stock flow's routed netlist on the kit's cell transistors. The eight levels lie within 0.50 LSB at tt and 1.53 LSB at worst after the typical correction, and the power is 158 uW at tt.
+- The Python model, with parameters from its own block runs at each corner, agrees with its own eight-level run within one code, and gives DNL of 0.39 LSB and INL of 0.41 LSB at worst over 100 mismatch draws.
+- The logic passes its self-checking bench and reset test in Icarus, and the flow routes it with no violation and no negative slack at the slow and fast Liberty corners with a 5% derate.
+- All four planted faults are caught: the narrow comparator tail (decision_time), the trim capacitor wired to the wrong bit (LVS), the 32-unit DAC bit built from 31 units (dnl) and the decision written to the wrong bit (logic_bench).
 
-The comparator unit (sense amplifier, output latch, comparator clock and reference generator) is drawn in Magic and judged on its extraction. The sample switch and the DAC are schematics with estimated wire loads. Every figure below comes from the `.ci/run` of 2026-12-25 on a clean clone of the commit "Comparator unit drawn in Magic and judged on its extraction" (17 min 52 s on eight cores), through `signoff run signoff/comparator_unit.toml` and `signoff run signoff/crestcolumn.toml`, whose reports are build/signoff/comparator_unit/spec/table.md and build/signoff/crestcolumn/spec/table.md. Where a figure comes from another run, its row says so.
-
-| Row | Bench | Netlist | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|---|---|
-| Decision time, 1 mV overdrive, worst of trim codes 0, 16 and 31 | comparator_decision | extracted unit | 2.5 ns | 1.27 | 1.63 | 1.72 | 1.10 |
-| Input noise, kT/C plus comparator (.noise estimate) | comparator_noise | extracted unit | 1.0 mV | 0.121 | | 0.130 | 0.138 |
-| Comparator noise alone (.noise estimate) | comparator_noise | extracted unit | 0.5 mV | 0.114 | | 0.124 | 0.130 |
-| Offset after trim, worst of 40 mismatch samples | trim_search | extracted unit | 2.0 mV | 1.27 | | | |
-| Offset before trim, 40 mismatch samples | trim_search | extracted unit | reported | -11.12 to 13.64 mV | | | |
-| Trim range covers the offset | trim_search | extracted unit | every sample | 40 of 40 | | | |
-| Eight levels, worst error after the typical correction | converter_levels | extracted unit, schematic switch and DAC | 1 LSB at tt, 2 LSB | 0.76 | 1.20 | 0.98 | 1.51 |
-| Raw gain error | converter_levels | extracted unit, schematic switch and DAC | reported | 2.28 % | 1.78 % | 1.94 % | 3.23 % |
-| Power at 5 MS/s, analog part only (analog_uw) | converter_power | extracted unit, schematic switch and DAC | 250 uW in all | 71.8 | | | |
-
-The comparator unit passes DRC (the kit's KLayout deck and Magic's full rules) and LVS, and both planted faults of its configuration are caught: the tail at a tenth of its width misses decision_time (3.86 ns at ss_hot), and the trim group wired to the wrong bit fails LVS. signoff marks the converter's rows "on the schematic" because their cell, the DAC, is not drawn, although the comparator unit in them is its extraction.
-
-The power row stays open until the synthesised logic runs on transistors, because the co-simulated RTL draws no current. Until then converter_power prints only the analog part. The model, the logic bench, reset test and flow, and the datasheet are not built yet, and their rows are listed in signoff/pending.
-
-Block benches without a row, run with `signoff sim signoff/crestcolumn.toml sample_switch cdac_settle refgen_levels --corner CORNER` on the same commit (schematic switch and DAC with the extracted comparator unit, and the reference generator's schematic in refgen_levels):
-
-| Figure | Bench | tt | ss_cold |
-|---|---|---|---|
-| Worst switch resistance over 0.25 to 1.35 V | sample_switch | 134 Ohm at 1.18 V | 373 Ohm at 1.04 V |
-| Charge injection at 0.35, 0.8 and 1.25 V | sample_switch | -0.75, -0.08 and 0.82 mV | 0.17, 0.11 and -0.47 mV |
-| Injection slope against the input | sample_switch | 0.17 % | -0.07 % |
-| DAC attenuation a | cdac_settle | 0.978 | 0.980 |
-| Worst decision step to 1 mV, from the driver input (from the clk pin) | cdac_settle | 1.65 ns (1.99 ns) | 2.27 ns (2.72 ns) |
-| Reference midpoint, step and range | refgen_levels | 0.8007 V, 2.515 mV, 78.0 mV | 0.8020 V, 2.520 mV, 78.1 mV |
-
-Each block's shortest bench was also run once at the crossings of the specification's ranges, outside CI. doc/crossings.md records every figure.
-
-## Limitations
-
-The converter does not cover the whole 0.3 to 1.3 V span. The top plate's parasitic capacitance makes the DAC's step a times the ideal one (a is 0.978 at tt), so the raw full scale is about 2 to 3% smaller than the rail difference, and inputs just inside the span's ends read 0 or 255. The covered span, from the straight-line fit of the eight levels (converter_levels, span_low_v and span_high_v), is:
-
-| Corner | Edge of code 1 | Edge of code 255 |
-|---|---|---|
-| tt | 0.316 V | 1.286 V |
-| ss_cold | 0.314 V | 1.289 V |
-| ss_hot | 0.314 V | 1.288 V |
-| ff_hot | 0.319 V | 1.280 V |
-
-`make span CORNER=ss_cold` measures the two edges directly by a fine input search, which takes several minutes on eight cores. It was not run for the table above.
-
-The raw gain moves by 1.45% over the corners (1.78 to 3.23%) against a budget of 0.43%, because the switch's overlap capacitance and the top plate's fixed parasitic do not track the MIM capacitors over the capacitor corners. The eight levels still meet their limit at every corner after the typical correction.
+signoff/pending lists what is still open. Only a last line of SIGNOFF PASS from `signoff` counts as signed off.
 
 ## Layout
 
@@ -82,7 +33,7 @@ The raw gain moves by 1.45% over the corners (1.78 to 3.23%) against a budget of
 
 ## Running it
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice 45 with d_cosim and the Icarus bridge, Icarus Verilog, Magic and KLayout, Python 3 with the packages in requirements.txt, and `signoff`, the project's sign-off tool. A run of `signoff` is signed off only when its last line reads SIGNOFF PASS. .ci/run installs the rest on a fresh machine and then runs `make test`.
+You need the SKY130 kit under `$PDK_ROOT`, ngspice 45 with d_cosim and the Icarus bridge, Icarus Verilog, Magic, KLayout, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with the packages in requirements.txt, and `signoff`, the project's sign-off tool. A run of `signoff` is signed off only when its last line reads SIGNOFF PASS. .ci/run installs the rest on a fresh machine and then runs `make test`.
 
 Convert the eight levels at tt (the main job):
 
@@ -92,17 +43,20 @@ Run the Python tests and every sign-off configuration:
 
     make test
 
-The last lines of `make levels` list the eight conversions: input, code, ideal code and the error after the typical correction. Any other bench runs at one corner with `make BENCH CORNER=ss_cold`, for example `make comparator_decision CORNER=ss_cold`, which draws the comparator unit first and simulates its extraction. `make correction` repeats the fine input search at tt and writes tb/correction_tt.txt again, and must be run whenever a netlist that converter_levels simulates changes. `make crossings` runs the block benches at the crossings, outside CI.
+The last lines of `make levels` list the eight conversions: input, code, ideal code and the error after the typical correction. The logic runs there as the routed netlist on the kit's cell transistors (about 5 minutes at tt on one core), and `make levels_cosim` runs the same levels with the RTL co-simulated through d_cosim. Any other bench runs at one corner with `make BENCH CORNER=ss_cold`, for example `make comparator_decision CORNER=ss_cold`, which draws the comparator unit first and simulates its extraction, or `make model CORNER=ff_hot`.
+
+`make flow` runs the SAR logic through the stock OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc) in build/flow, and types the routed netlist out as build/flow/sar_logic.spice, which must equal the committed cells/sar_logic.spice. `make logic_flow` then prints its routing violations and slacks. `make correction` repeats the fine input search at tt and writes tb/correction_tt.txt again (about 20 minutes on eight cores), and must be run whenever a netlist that converter_levels simulates changes. `make crossings` runs the block benches at the crossings, outside CI, and `make plots` draws the datasheet's plots from the last `make test`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | One SPICE subcircuit a block. cdac.spice and refgen.spice are generated by the scripts beside them |
+| cells/ | One SPICE subcircuit a block. cdac.spice and refgen.spice are generated by the scripts beside them, sar_logic.spice by flow/spice_netlist.py |
 | layout/ | One Magic Tcl script a block of the comparator unit, the script that places them, and the picture's renderer |
 | rtl/ | SAR logic and its d_cosim wrapper |
+| flow/ | Stock flow configuration, constraints, post-tree repair and the netlist writer for ngspice |
 | tb/ | Benches, one a row of the specification, plus the block benches and the crossings' configuration |
-| crestcolumn/ | Measurement code: level decoding, the typical correction and the trim search |
+| crestcolumn/ | The model, and measurement code: level decoding, the typical correction, the trim search, linearity and spectrum |
 | tests/ | Python tests, their cases, and the planted faults |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
-| doc/ | Design review, design failures, the crossings and the layout picture |
+| doc/ | Datasheet and its plots with their generator, design review, design failures and the crossings |
