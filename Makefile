@@ -59,7 +59,7 @@ signoff: rtl layout
 	@( $(SIGNOFF) run $(UNIT) > $(BUILD)/logs/comparator_unit.log 2>&1; echo $$? > $(BUILD)/logs/comparator_unit.status ) &
 	@status=0; \
 	if $(MAKE) --no-print-directory flow > $(BUILD)/logs/flow.log 2>&1; then \
-	    grep "^flow:\|^spice_netlist:" $(BUILD)/logs/flow.log; \
+	    grep "^flow:\|^sar_logic:" $(BUILD)/logs/flow.log; \
 	    $(SIGNOFF) run $(CONFIG) > $(BUILD)/logs/crestcolumn.log 2>&1 || status=1; \
 	    echo "signoff run $(CONFIG) ended"; \
 	else \

@@ -27,4 +27,4 @@ make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" NUM_CORES="$c
 echo "flow: finished in $(( $(date +%s) - start )) s"
 
 # Type the routed netlist out for ngspice
-python3 "$root/flow/spice_netlist.py"
+python3 "$root/cells/sar_logic.py"

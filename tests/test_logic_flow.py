@@ -7,12 +7,12 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.append(os.path.join(ROOT, "tb"))
-sys.path.append(os.path.join(ROOT, "flow"))
+sys.path.append(os.path.join(ROOT, "cells"))
 
 import logic_flow
-import spice_netlist
+import sar_logic
 from logic_flow import CONTROL_PORTS, BenchError, parse_timing
-from spice_netlist import NetlistError
+from sar_logic import NetlistError
 
 ANNOTATED = """\
 Found 1 unannotated drivers.
@@ -97,9 +97,9 @@ def routed_design(folder, monkeypatch, verilog):
     (folder / "6_final.spef").write_text(SPEF)
     (folder / "cells.spice").write_text(KIT_SPICE)
     (folder / "cells.lef").write_text(KIT_LEF)
-    monkeypatch.setattr(spice_netlist, "VERILOG", str(folder / "6_final.v"))
-    monkeypatch.setattr(spice_netlist, "SPEF", str(folder / "6_final.spef"))
-    monkeypatch.setattr(spice_netlist, "PORTS", ["clk", "dac0", "vdd", "vss"])
+    monkeypatch.setattr(sar_logic, "VERILOG", str(folder / "6_final.v"))
+    monkeypatch.setattr(sar_logic, "SPEF", str(folder / "6_final.spef"))
+    monkeypatch.setattr(sar_logic, "PORTS", ["clk", "dac0", "vdd", "vss"])
     return str(folder / "cells.spice"), str(folder / "cells.lef")
 
 
@@ -153,7 +153,7 @@ def test_missing_drc_report(tmp_path, monkeypatch):
 
 def test_netlist_from_routed_verilog(tmp_path, monkeypatch):
     print("writing a small routed netlist with escaped names, a bus port and an open output")
-    text = spice_netlist.build(*routed_design(tmp_path, monkeypatch, VERILOG))
+    text = sar_logic.build(*routed_design(tmp_path, monkeypatch, VERILOG))
     lines = text.splitlines()
     assert "X_059_ dac_q_0_ vss vss vdd vdd dac0 sky130_fd_sc_hd__inv_1" in lines
     assert "Xdac_q_0___DFFE_PN0P_ clk net1 net1 vss vss vdd vdd dac_q_0_ sky130_fd_sc_hd__dfrtp_1" in lines
@@ -166,14 +166,14 @@ def test_open_input_fails(tmp_path, monkeypatch):
     print("an input left open must fail")
     files = routed_design(tmp_path, monkeypatch, VERILOG.replace(".RESET_B(net1),\n", ""))
     with pytest.raises(NetlistError, match="RESET_B"):
-        spice_netlist.build(*files)
+        sar_logic.build(*files)
 
 
 def test_pin_outside_kit_cell_fails(tmp_path, monkeypatch):
     print("a pin that the kit's subcircuit lacks must fail")
     files = routed_design(tmp_path, monkeypatch, VERILOG.replace(".CLK(clk)", ".CLK(clk),\n    .SET_B(net1)"))
     with pytest.raises(NetlistError, match="SET_B"):
-        spice_netlist.build(*files)
+        sar_logic.build(*files)
 
 
 def test_slow_port_edge_fails(tmp_path, monkeypatch, capsys):

@@ -140,6 +140,7 @@ The following were not run, or were run only in part. Every other figure above c
 - The DAC and the sample switch are not drawn. Their figures come from schematics with estimated wire loads, and the top-plate parasitic that sets a is an estimate until the DAC is drawn.
 - The SAR logic's layout was checked only by the flow itself (detailed router's DRC report and OpenSTA). Its GDS was not run through the kit's DRC deck, and no LVS was made on it, because the flow's LVS step does not run as installed. Its timing uses the flow's nominal extraction at both Liberty corners, with no minimum or maximum RC and no clock uncertainty.
 - The converter benches lump each routed logic net's capacitance to ground, without wire resistance.
+- To fit CI, the converter benches take time steps of up to 200 ps between edges. The model's frames showed that such steps move the switch's injected charge by up to about 1 mV (0.3 LSB), although the eight codes at tt matched a run at 50 ps steps. The eight levels were not run at finer steps at the other corners.
 - Noise figures are .noise estimates at the comparator's held integration point. ngspice has no periodic noise analysis, and its devices are silent in transient.
 - Mismatch was run only at tt, and only in the comparator unit (trim_search, 40 samples) and in the model's MIM capacitors (100 draws at every corner). The model does not draw transistor mismatch, because the trim cancels the comparator's offset.
 - The model's own eight-level run co-simulates the SAR logic as RTL, to keep its run short. converter_levels runs the same levels with the routed logic on transistors.

@@ -133,4 +133,4 @@ The port budgets were first derived with the top cell's buffers driven by a 0.15
 
 ## Routed logic too slow to simulate
 
-With the routed logic on the kit's cell transistors, converter_levels had not finished its 1.7 us after 30 minutes at tt and stopped at signoff's time-out, against about 4 minutes with the co-simulated RTL. The logic's roughly 1,400 transistors outnumber the analog devices several times, and at 20 ps steps ngspice evaluated them about 85,000 times. The converter decks now use KLU and steps of up to 200 ps between edges (tran 50p, tmax 200p), and the time-step control still resolves every edge. At tt the eight codes matched a run at 50 ps steps exactly, and the run took about 5 minutes.
+With the routed logic on the kit's cell transistors, converter_levels had not finished its 1.7 us after 30 minutes at tt and stopped at signoff's time-out, against about 4 minutes with the co-simulated RTL. The logic's roughly 1,400 transistors outnumber the analog devices several times, and at 20 ps steps ngspice evaluated them about 85,000 times. The converter decks now use KLU and steps of up to 200 ps between edges (tran 50p, tmax 200p), and the time-step control still resolves every edge. At tt the eight codes matched a run at 50 ps steps exactly, and the run took about 5 minutes. The same setting in the model's clocked frames (outside the benches) moved the sampling residual by up to 1.2 mV against 50 ps steps, and by up to 0.17 mV once chgtol was lowered to 1e-16, so the charge the switch leaves on the top plate is only as accurate as ngspice's charge tolerance allows. The model's frames keep 50 ps steps for that reason, and converter_levels' figures carry an uncertainty of up to about 0.3 LSB from it.
