@@ -1,8 +1,12 @@
-"""Command benches: what signoff passes them"""
+"""Command benches: signoff's variables and ngspice's log"""
 
 import os
+import re
 
 from crestcolumn.levels import MeasurementError
+
+NUMBER = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
+SIMULATOR_ERROR = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 
 
 def environment():

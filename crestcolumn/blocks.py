@@ -77,6 +77,18 @@ def buffered(source, name):
     return [f"X{name}_buffer {source} 0 0 vdd vdd {name} sky130_fd_sc_hd__{cell}", f"C{name}_wire {name} 0 {wire_ff}f"]
 
 
+def trim_and_input(vin_levels):
+    """Trim code 16, and the input through the source impedance."""
+    return [
+        "Vtrim_high trim_high 0 {vdd}",
+        "Vtrim_low trim_low 0 0",
+        "",
+        "* input through the source impedance",
+        f"Vin_source vin_source 0 {pwl(level_points(vin_levels, START_NS))}",
+        "Rin vin_source vin 1k",
+    ]
+
+
 def level_points(levels, start):
     """PWL points for a list of (time in ns, level), with edges of EDGE_NS."""
     points = [(0.0, levels[0][1])]
@@ -111,12 +123,7 @@ def circuit(slots):
         f"Ven comp_en 0 {{vdd}}",
         f"Vrst ref_rst 0 {pwl([(0, '{vdd}'), (20, '{vdd}'), (20 + EDGE_NS, 0)])}",
         f"Vset ref_set 0 {pwl([(0, 0), (30, 0), (30 + EDGE_NS, '{vdd}')])}",
-        "Vtrim_high trim_high 0 {vdd}",
-        "Vtrim_low trim_low 0 0",
-        "",
-        "* input through the source impedance",
-        f"Vin_source vin_source 0 {pwl(level_points(vin_levels, START_NS))}",
-        "Rin vin_source vin 1k",
+        *trim_and_input(vin_levels),
         "",
         "* track and bits through the top cell's buffers",
     ]
@@ -263,12 +270,7 @@ def frames_circuit(vrefp, vrefn, inputs=FRAME_INPUTS_V):
         f"Vclk clk_source 0 PULSE(0 {{vdd}} {START_NS}n {EDGE_NS}n {EDGE_NS}n "
         f"{PERIOD_NS / 2 - EDGE_NS:.4f}n {PERIOD_NS:.4f}n)",
         "Xclk_buffer clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4",
-        "Vtrim_high trim_high 0 {vdd}",
-        "Vtrim_low trim_low 0 0",
-        "",
-        "* input through the source impedance",
-        f"Vin_source vin_source 0 {pwl(level_points(vin_levels, START_NS))}",
-        "Rin vin_source vin 1k",
+        *trim_and_input(vin_levels),
         "",
         "* registers standing in for the logic, then the top cell's buffers",
     ]

@@ -3,17 +3,16 @@
 import math
 import re
 
+from crestcolumn.bench import NUMBER, SIMULATOR_ERROR
 from crestcolumn.levels import MeasurementError
 
 CODES = 32
 UNTRIMMED = (15, 16)
 RESOLUTION_V = 0.1e-3
 
-NUMBER = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
 TRIP = re.compile(rf"^trip (\d+) {NUMBER} {NUMBER} {NUMBER} {NUMBER}$")
 COUNT = re.compile(rf"^(undecided|failed) {NUMBER}$")
 DONE = "trim search done"
-SIMULATOR_ERROR = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 
 
 def number(text, what):

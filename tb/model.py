@@ -14,6 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from crestcolumn import bench, blocks
+from crestcolumn.bench import NUMBER, SIMULATOR_ERROR
 from crestcolumn.levels import MeasurementError, decode_frames, read_wrdata
 from crestcolumn.linearity import LinearityError, ramp_linearity
 from crestcolumn.model import (BlockFigures, CODES, Converter, attenuation, mismatched_weights, ramp_inputs,
@@ -46,8 +47,6 @@ SAMPLE_RATE_HZ = 5e6
 SINE_DBFS = -0.5
 SEED = 7
 
-NUMBER = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
-SIMULATOR_ERROR = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 
 
 def report(setting, text):
