@@ -78,6 +78,11 @@ signoff: rtl layout
 flow:
 	flow/run.sh
 
+# Route the logic again only when its sources or the flow's settings have changed
+build/flow/sar_logic.spice: rtl/sar_logic.sv cells/sar_logic.py flow/run.sh flow/config.mk flow/constraint.sdc \
+                            flow/post_cts.tcl
+	flow/run.sh
+
 # Convert the eight levels at one corner and list them, with the routed logic on transistors
 levels: converter_levels
 	@cat $(BUILD)/sim/converter_levels_$(CORNER)/spec/converter_levels/$(CORNER)/post.log

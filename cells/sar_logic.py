@@ -244,6 +244,8 @@ def main():
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise NetlistError("PDK_ROOT is not set")
+    if not os.path.isdir(os.path.join(pdk, "sky130A")):
+        raise NetlistError(f"PDK_ROOT ({pdk}) does not hold sky130A")
     kit_path = os.path.join(pdk, KIT_SPICE)
     lef_path = os.path.join(pdk, KIT_LEF)
     for path in (kit_path, lef_path, VERILOG, SPEF):

@@ -39,6 +39,11 @@ export PLACE_DENSITY = 0.60
 # a second buffer here costs about 0.25 ns of the control outputs' budgets of 1.6 to 1.8 ns.
 export BUFFER_PORTS_ARGS = -inputs
 
+# Clock tree of the kit's largest clock buffer
+# Two levels of clkbuf_8 take about 0.57 ns at the slow corner before any flip-flop,
+# which the control outputs' budgets cannot spare. clkbuf_16 at both levels saves 0.04 ns.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_16
+
 # Timing repair
 # The tree is built without repair, then the SDC is read again with propagated
 # clocks and the design repaired against the real insertion delay.

@@ -23,36 +23,38 @@ set_timing_derate -early 0.95
 # plate must start moving within 2.3 ns of the rising edge at the clk pin at the
 # slow corner, so the latest arrival at the port is 2.3 ns less the buffer's delay
 # and 0.1 ns for the driver to start. The buffer's delay is the worse edge of its
-# ss_n40C_1v60 table, rounded up, at a 0.3 ns input edge into its gates at
-# 1.5 fF per um of width (L = 0.15 um) plus the top cell's route estimate.
-#   port     buffer  gate width um          load fF   buffer ns  budget ns
-#   dac7     buf_8   73.15 + 11.45          127 + 20  0.61       1.59
-#   dac6     buf_8   54.15 + 8.45            94 + 20  0.53       1.67
-#   dac5     buf_8   31.5 + 4.9              55 + 20  0.46       1.74
-#   dac4     buf_4   16.9 + 2.65             29 + 20  0.51       1.69
-#   dac3     buf_2   8.75 + 1.35             15 + 20  0.52       1.68
-#   dac2     buf_2   4.5 + 0.7                8 + 20  0.47       1.73
-#   dac1     buf_2   2.3 + 0.42               4 + 20  0.45       1.75
-#   dac0     buf_2   1.2 + 0.42               2 + 20  0.45       1.75
-#   track    buf_4   4 + 2 + 24 + 1 + 1      48 + 15  0.54       1.66
-#   comp_en  buf_2   1 + 1                    3 + 10  0.42       1.78
-#   ref_rst  buf_2   4                        6 + 10  0.43       1.77
-#   ref_set  buf_2   6 x (1 + 0.84)          17 + 10  0.46       1.74
+# ss_n40C_1v60 table at a 0.3 ns input edge into its gates at 1.5 fF per um of
+# width (L = 0.15 um) plus the top cell's route estimate. The buffer sits outside
+# this block, so the late derate below never reaches it. Its delay is derated by
+# the same 5% here and rounded up to 10 ps (dac7 0.61 ns becomes 0.65 ns).
+#   port     buffer  gate width um          load fF   buffer ns  derated ns  budget ns
+#   dac7     buf_8   73.15 + 11.45          127 + 20  0.61       0.65        1.55
+#   dac6     buf_8   54.15 + 8.45            94 + 20  0.53       0.56        1.64
+#   dac5     buf_8   31.5 + 4.9              55 + 20  0.46       0.49        1.71
+#   dac4     buf_4   16.9 + 2.65             29 + 20  0.51       0.54        1.66
+#   dac3     buf_2   8.75 + 1.35             15 + 20  0.52       0.55        1.65
+#   dac2     buf_2   4.5 + 0.7                8 + 20  0.47       0.50        1.70
+#   dac1     buf_2   2.3 + 0.42               4 + 20  0.45       0.48        1.72
+#   dac0     buf_2   1.2 + 0.42               2 + 20  0.45       0.48        1.72
+#   track    buf_4   4 + 2 + 24 + 1 + 1      48 + 15  0.54       0.57        1.63
+#   comp_en  buf_2   1 + 1                    3 + 10  0.42       0.45        1.75
+#   ref_rst  buf_2   4                        6 + 10  0.43       0.46        1.74
+#   ref_set  buf_2   6 x (1 + 0.84)          17 + 10  0.46       0.49        1.71
 # The port load is the buffer's input pin (buf_8 6.9 fF, buf_4 2.4 fF, buf_2
 # 1.7 fF, the larger of the two ss tables) plus 3 fF of route.
 set control_budgets {
-    dac[7]  1.59 0.010
-    dac[6]  1.67 0.010
-    dac[5]  1.74 0.010
-    dac[4]  1.69 0.0054
-    dac[3]  1.68 0.0047
-    dac[2]  1.73 0.0047
-    dac[1]  1.75 0.0047
-    dac[0]  1.75 0.0047
-    track   1.66 0.0054
-    comp_en 1.78 0.0047
-    ref_rst 1.77 0.0047
-    ref_set 1.74 0.0047
+    dac[7]  1.55 0.010
+    dac[6]  1.64 0.010
+    dac[5]  1.71 0.010
+    dac[4]  1.66 0.0054
+    dac[3]  1.65 0.0047
+    dac[2]  1.70 0.0047
+    dac[1]  1.72 0.0047
+    dac[0]  1.72 0.0047
+    track   1.63 0.0054
+    comp_en 1.75 0.0047
+    ref_rst 1.74 0.0047
+    ref_set 1.71 0.0047
 }
 
 # Hold the port edge that the budgets assume for the buffer's input

@@ -6,6 +6,12 @@ root="$(cd "$(dirname "$0")/.." && pwd)"
 work="$root/build/flow"
 cores="${FLOW_CORES:-2}"
 
+if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/sky130A" ]; then
+    echo "run.sh: PDK_ROOT is unset or does not hold sky130A (PDK_ROOT='${PDK_ROOT:-}')" >&2
+    exit 1
+fi
+export PDK_ROOT
+
 if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
     echo "run.sh: FLOW_HOME does not hold the flow's Makefile" >&2
     exit 1

@@ -78,15 +78,24 @@ def tool(name):
     return path
 
 
-def compile_bench(bench, work):
+def display_path(path):
+    """A path relative to the project's root if it lies inside it."""
+    path = os.path.join(ROOT, path)
+    inside = os.path.commonpath([ROOT, path]) == ROOT
+    return os.path.relpath(path, ROOT) if inside else path
+
+
+def compile_bench(bench, work, sources=(DESIGN,), options=(), label=""):
     """Compile the testbench and the design from the project's root."""
-    image = os.path.join(work, f"{bench.name}.vvp")
+    stem = f"{bench.name}_{label}" if label else bench.name
+    image = os.path.join(work, f"{stem}.vvp")
     if os.path.exists(image):
         os.remove(image)
     compiler = tool("iverilog")
-    command = [compiler, "-g2012", "-Wall", "-Wno-timescale", "-s", bench.name, "-o", image,
-               bench.source, DESIGN]
-    print(f"{bench.name}: compiling {bench.source} and {DESIGN} with {compiler}", flush=True)
+    command = [compiler, "-g2012", "-Wall", "-Wno-timescale", *options, "-s", bench.name, "-o", image,
+               bench.source, *sources]
+    names = ", ".join(display_path(source) for source in sources)
+    print(f"{bench.name}: compiling {bench.source} and {names} with {compiler}", flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = (result.stdout + result.stderr).strip()
     if output:
@@ -98,7 +107,7 @@ def compile_bench(bench, work):
 
 def simulate(bench, image, work):
     """Run vvp, echo its progress and keep the whole output in the log."""
-    log = os.path.join(work, f"{bench.name}.log")
+    log = os.path.splitext(image)[0] + ".log"
     failures = 0
     lines = []
     print(f"{bench.name}: running vvp, log in {log}", flush=True)

@@ -67,6 +67,7 @@ module logic_bench;
     int  age = -1;
     int  cycle = 0;
     int  seed = 7;
+    logic [7:0] delivered = 8'd0;
     bit  checking = 1'b0;
     event frame_ended;
 
@@ -98,13 +99,15 @@ module logic_bench;
         $display("failure: cycle %0d, %s", cycle, message);
     endtask
 
-    task automatic expect_bit(string name, logic actual, logic wanted);
-        string phase;
-        phase = "idle";
+    function automatic string phase_name();
         if (age >= 0)
-            phase = $sformatf("frame cycle %0d", age);
+            return $sformatf("frame cycle %0d", age);
+        return "idle";
+    endfunction
+
+    task automatic expect_bit(string name, logic actual, logic wanted);
         if (actual !== wanted)
-            fail($sformatf("%s is %b, expected %b (%s)", name, actual, wanted, phase));
+            fail($sformatf("%s is %b, expected %b (%s)", name, actual, wanted, phase_name()));
     endtask
 
     // Plan the inputs: every code's lower edge, centre and upper edge, in a
@@ -194,6 +197,13 @@ module logic_bench;
                     if (conversions % 128 == 0)
                         $display("logic_bench: %0d of %0d inputs converted", conversions, inputs.size());
                 end
+                delivered = dout;
+
+            // Hold the last delivered code in every other cycle, through the
+            // decisions and the sampling edge as well
+            end else if (dout !== delivered) begin
+                fail($sformatf("dout is %b, expected the last delivered code %b (%s)", dout, delivered,
+                               phase_name()));
             end
 
             if (strobe)

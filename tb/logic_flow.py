@@ -56,6 +56,8 @@ def corner_libraries():
     values = config_variables()
     if not values["PDK_ROOT"]:
         raise BenchError("PDK_ROOT is not set")
+    if not os.path.isdir(os.path.join(values["PDK_ROOT"], "sky130A")):
+        raise BenchError(f"PDK_ROOT ({values['PDK_ROOT']}) does not hold sky130A")
     libraries = {}
     for corner in CORNERS:
         key = f"{corner.upper()}_LIB_FILES"

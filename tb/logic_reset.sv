@@ -6,7 +6,11 @@ module logic_reset;
 
     localparam real PERIOD = 1000.0 / 60.0;
     localparam real DECISION_DELAY = 2.0;
-    localparam real SETTLE = 0.1;
+
+    // Check 4 ns after reset moves, because the routed netlist takes 2.7 ns from
+    // rst_n to its outputs at the slow Liberty corner and a unit delay per flip-flop
+    // in simulation
+    localparam real SETTLE = 4.0;
     localparam int  HOLD_CYCLES = 2;
     localparam int  IDLE_CYCLES = 6;
 
@@ -178,7 +182,7 @@ module logic_reset;
 
         // Assert reset at power-up, before any clock, with the inputs unknown
         #2.0 rst_n = 1'b0;
-        #1.0 check("power-up, inputs unknown", IDLE_OUTPUTS);
+        #(SETTLE) check("power-up, inputs unknown", IDLE_OUTPUTS);
         #1.0 clk = 1'b0;
         start = 1'b0;
         #1.0 check("power-up, clock stopped", IDLE_OUTPUTS);

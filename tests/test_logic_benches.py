@@ -8,6 +8,7 @@ import pytest
 sys.path.append(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tb"))
 
 import logic_bench
+import logic_reset
 from logic_bench import BENCH, BenchError, parse_log
 from logic_reset import BENCH as RESET
 
@@ -23,6 +24,14 @@ FAILING = """\
 logic_bench: 772 inputs, clock period 16.667 ns
 failure: cycle 77, vin 0.952348 V gave dout 192 (11000000), expected 167
 failure: cycle 92, track is 1, expected 0 (frame cycle 5)
+logic_bench summary: 2 failures in 772 conversions
+end of logic_bench
+"""
+
+HELD_CODE = """\
+logic_bench: 772 inputs, clock period 16.667 ns
+failure: cycle 7, dout is 00111111, expected the last delivered code 00000000 (frame cycle 5)
+failure: cycle 31, dout is 00000000, expected the last delivered code 11111111 (frame cycle 4)
 logic_bench summary: 2 failures in 772 conversions
 end of logic_bench
 """
@@ -106,3 +115,80 @@ def test_missing_simulator(monkeypatch, tmp_path, capsys):
         logic_bench.run(BENCH)
     assert stop.value.code != 0
     assert "iverilog is not on PATH" in capsys.readouterr().err
+
+
+def test_held_code_failures():
+    print("reading a logic_bench log where dout leaves the last delivered code")
+    assert parse_log(HELD_CODE, BENCH) == 2
+
+
+def test_kit_path_shown_whole():
+    print("a source outside the project is named by its whole path")
+    assert logic_bench.display_path("rtl/sar_logic.sv") == "rtl/sar_logic.sv"
+    assert logic_bench.display_path("/opt/kit/cells.v") == "/opt/kit/cells.v"
+
+
+def routed_files(folder, monkeypatch):
+    """A project root with the RTL and a routed netlist, and a kit with its cell models."""
+    (folder / "rtl").mkdir()
+    (folder / "rtl" / "sar_logic.sv").write_text("module sar_logic; endmodule\n")
+    netlist = folder / logic_reset.ROUTED
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text("module sar_logic; endmodule\n")
+    models = folder / "pdk" / logic_reset.KIT_MODELS
+    models.mkdir(parents=True)
+    for name in logic_reset.MODEL_FILES:
+        (models / name).write_text("")
+    monkeypatch.setattr(logic_reset, "ROOT", str(folder))
+    monkeypatch.setenv("PDK_ROOT", str(folder / "pdk"))
+    return netlist
+
+
+def test_reset_runs_rtl_and_routed(tmp_path, monkeypatch):
+    print("the reset test runs the RTL and the routed netlist with the kit's models")
+    routed_files(tmp_path, monkeypatch)
+    (rtl, rtl_sources, rtl_options), (routed, routed_sources, routed_options) = logic_reset.designs()
+    assert (rtl, rtl_sources, rtl_options) == ("rtl", ("rtl/sar_logic.sv",), ())
+    assert routed == "routed"
+    assert routed_sources[0].endswith("6_final.v")
+    assert [os.path.basename(path) for path in routed_sources[1:]] == ["primitives.v", "sky130_fd_sc_hd.v"]
+    assert "-DFUNCTIONAL" in routed_options and "-DUNIT_DELAY=#1" in routed_options
+
+
+def test_reset_without_routed_netlist(tmp_path, monkeypatch):
+    print("a missing routed netlist fails and names make flow")
+    routed_files(tmp_path, monkeypatch).unlink()
+    with pytest.raises(BenchError, match="make flow"):
+        logic_reset.designs()
+
+
+def test_reset_with_stale_netlist(tmp_path, monkeypatch):
+    print("a routed netlist older than the RTL fails")
+    netlist = routed_files(tmp_path, monkeypatch)
+    os.utime(netlist, (1, 1))
+    with pytest.raises(BenchError, match="newer than"):
+        logic_reset.designs()
+
+
+@pytest.mark.parametrize("pdk", [None, "empty"])
+def test_reset_without_kit(tmp_path, monkeypatch, pdk):
+    print(f"the reset test stops when PDK_ROOT is {pdk or 'unset'}")
+    routed_files(tmp_path, monkeypatch)
+    if pdk is None:
+        monkeypatch.delenv("PDK_ROOT")
+    else:
+        (tmp_path / "empty").mkdir()
+        monkeypatch.setenv("PDK_ROOT", str(tmp_path / "empty"))
+    with pytest.raises(BenchError, match="PDK_ROOT"):
+        logic_reset.designs()
+
+
+def test_reset_figure_counts_both(tmp_path, monkeypatch, capsys):
+    print("unknown_outputs adds the RTL's and the routed netlist's counts")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logic_reset, "designs", lambda: [("rtl", (), ()), ("routed", (), ())])
+    monkeypatch.setattr(logic_reset, "compile_bench", lambda bench, work, sources, options, label: label)
+    logs = {"rtl": RESET_LOG.replace("1 unknown", "0 unknown").replace("failure:", "note:"), "routed": RESET_LOG}
+    monkeypatch.setattr(logic_reset, "simulate", lambda bench, image, work: logs[image])
+    logic_reset.main()
+    assert capsys.readouterr().out.splitlines()[-1] == "unknown_outputs = 1"

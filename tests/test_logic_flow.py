@@ -188,3 +188,17 @@ def test_slow_port_edge_fails(tmp_path, monkeypatch, capsys):
     with pytest.raises(BenchError, match=r"dac\[7\] 0.350 ns"):
         logic_flow.main()
     assert "setup_slack_fast_ns = 0.0650" in capsys.readouterr().out
+
+
+def test_netlist_writer_without_kit(tmp_path, monkeypatch):
+    print("the netlist writer stops when PDK_ROOT does not hold sky130A")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(NetlistError, match="sky130A"):
+        sar_logic.main()
+
+
+def test_corner_libraries_without_kit(tmp_path, monkeypatch):
+    print("the timing script stops when PDK_ROOT does not hold sky130A")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(BenchError, match="sky130A"):
+        logic_flow.corner_libraries()
