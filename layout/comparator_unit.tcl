@@ -13,6 +13,9 @@ namespace eval ::crest::comparator_unit {
     variable clock_at {147.98 14}
     variable latch_at {172 15}
 
+    # Set how far both inputs rise above the sense amplifier before they part
+    variable input_rise 2.4
+
     # Set the supply straps, two rails over the top and two columns on the right
     variable vss_rail {103 104.5}
     variable vdd_rail {106 107.5}
@@ -75,6 +78,7 @@ proc ::crest::comparator_unit::draw {} {
     variable dtsa_at
     variable clock_at
     variable latch_at
+    variable input_rise
     variable vss_rail
     variable vdd_rail
     variable vdd_column
@@ -94,17 +98,25 @@ proc ::crest::comparator_unit::draw {} {
     place output_latch {*}$latch_at
     set top [lindex $vdd_rail 1]
 
-    # reference output to the negative input, on metal3 under the clock and latch rows
-    set out [pin $refgen out {0 0}]
+    # both inputs up out of the sense amplifier alike, inp on to the top edge and ref
+    # over to the reference generator's output
+    # ref leaves the generator at its foot, but is taken up its right edge and brought
+    # in from above as inp is, so that it passes no clock or control wire.
+    set inp [pin $dtsa inp $dtsa_at]
     set inn [pin $dtsa inn $dtsa_at]
-    set y_inn [expr {([lindex $out 2] + [lindex $out 4]) / 2.0}]
-    set x_inn [centre_x $inn]
+    set y_inputs [expr {[lindex $inn 4] + $input_rise}]
+    foreach pin [list $inp $inn] {
+        rect m3 [expr {[centre_x $pin] - 0.15}] [lindex $pin 4] [expr {[centre_x $pin] + 0.15}] $y_inputs
+        via2 [centre_x $pin] $y_inputs
+    }
+    riser [centre_x $inp] $y_inputs $top
+    set out [pin $refgen out {0 0}]
+    set y_out [expr {([lindex $out 2] + [lindex $out 4]) / 2.0}]
     set x_turn [expr {[lindex $out 3] + 1.0}]
-    rect m2 [lindex $out 3] [expr {$y_inn - 0.15}] $x_turn [expr {$y_inn + 0.15}]
-    via2 $x_turn $y_inn
-    rect m3 $x_turn [expr {$y_inn - 0.2}] $x_inn [expr {$y_inn + 0.2}]
-    via2 $x_inn $y_inn
-    riser $x_inn $y_inn [lindex $inn 2]
+    rect m2 [lindex $out 3] [expr {$y_out - 0.15}] $x_turn [expr {$y_out + 0.15}]
+    riser $x_turn $y_out $y_inputs
+    via2 $x_turn $y_inputs
+    rect m3 $x_turn [expr {$y_inputs - 0.2}] [centre_x $inn] [expr {$y_inputs + 0.2}]
 
     # evaluate clocks up into the sense amplifier
     set ev_from [pin $clock ev $clock_at]
@@ -130,7 +142,7 @@ proc ::crest::comparator_unit::draw {} {
     # outn under the clock on metal3 into the latch's reset input
     set outn [pin $dtsa outn $dtsa_at]
     set reset_in [pin $latch reset $latch_at]
-    set y_outn [expr {$y_inn - 5.0}]
+    set y_outn [expr {$y_out - 5.0}]
     riser [centre_x $outn] [lindex $outn 2] $y_outn
     via2 [centre_x $outn] $y_outn
     rect m3 [centre_x $outn] [expr {$y_outn - 0.2}] [centre_x $reset_in] [expr {$y_outn + 0.2}]
@@ -173,9 +185,7 @@ proc ::crest::comparator_unit::draw {} {
     via1_block $vss_x0 $vss_y0 $vss_x1 $vss_y1
     via1_block $vdd_x0 $vdd_y0 $vdd_x1 $vdd_y1
 
-    # inputs and the output to the unit's edges
-    set inp [pin $dtsa inp $dtsa_at]
-    riser [centre_x $inp] [lindex $inp 4] $top
+    # output and controls to the unit's edges
     set comp [pin $latch comp $latch_at]
     riser [centre_x $comp] [lindex $comp 4] $top
     set comp_en [pin $clock comp_en $clock_at]

@@ -223,8 +223,11 @@ proc ::crest::dtsa::draw {} {
     set ygate [expr {$pbottom + 4.07}]
     set tinn [expr {$pbottom - 0.32}]
 
-    # Place the tail on the axis
-    mos XT1 pfet_01v8 $x0 [expr {$pbottom + $tail_width / 2.0}] $tail_width 0.15 1
+    # Place the tail on the axis, centred on the pair
+    # Its gate contacts then sit as far below the inn strip as above the inp strip.
+    set tail_bottom [expr {$ymid - $tail_width / 2.0}]
+    set tail_top [expr {$ymid + $tail_width / 2.0}]
+    mos XT1 pfet_01v8 $x0 $ymid $tail_width 0.15 1
 
     # Place the pair halves and dummies
     # The source contacts carry metal1 only near the tail1 bus, so that the dip and din
@@ -247,8 +250,12 @@ proc ::crest::dtsa::draw {} {
     # Draw supplies and well
     strap 0 $width 0 1.0 psd psc
     strap 0 $width $top $height nsd nsc
-    rect nwell 0 [expr {$pbottom - 0.6}] $width $height
-    rect nwell [expr {$x0 - 5.25}] [expr {$nrow + 0.9}] [expr {$x0 + 5.25}] [expr {$pbottom - 0.6}]
+
+    # Take the well down over the whole width
+    # One straight lower edge under the second stage's pfets keeps every finger and
+    # dummy of the pair at the same distance from it, so the well proximity effect is
+    # the same for both halves.
+    rect nwell 0 [expr {$nrow + 0.9}] $width $height
 
     # Wire the pair units (A is XM1, B is XM2)
     set units [list A B B A A B B A A B B A]
@@ -281,15 +288,14 @@ proc ::crest::dtsa::draw {} {
     # Run the tail1, dip and din buses
     set xdv [expr {$x0 - 10.4}]
     set xdv2 [expr {$x0 + 10.4}]
-    set tail_top [expr {max($pbottom + $tail_width, $ymid + 0.16)}]
-    column [expr {$x0 - 0.22}] $pbottom $tail_top
+    column [expr {$x0 - 0.22}] [expr {min($tail_bottom, $ymid - 0.16)}] [expr {max($tail_top, $ymid + 0.16)}]
     via1 [expr {$x0 - 0.22}] $ymid
     hwire m2 [expr {$x0 - $half - 6 * $pitch}] [expr {$x0 + $half + 6 * $pitch}] $ymid
     hwire m2 $xdv [lindex $xa end] $yhi
     hwire m2 [lindex $xb 0] $xdv2 $ylo
 
     # Tie the tail source to vdd
-    column [expr {$x0 + 0.22}] [expr {$pbottom + $tail_width}] $top
+    column [expr {$x0 + 0.22}] $tail_top $top
 
     # Run the inp and inn strips
     hwire m2 [expr {[lindex $xa 0] - $pitch / 2}] [expr {[lindex $xa end] + $pitch / 2}] $ygate
@@ -312,10 +318,15 @@ proc ::crest::dtsa::draw {} {
     }
 
     # Route ev_b from the tail gate to the reset gates and the port
-    gate_pad $x0 $x0 [expr {$pbottom - 0.32}]
-    column $x0 [expr {$pbottom - 0.32}] 5.75
-    stack $x0 5.75
-    vwire m4 $x0 1.32 5.75
+    # Only local interconnect leaves the gate contact under the inn strip, and the metal
+    # starts well below the strip, to keep ev_b off ref.
+    set yevb 4.6
+    set ypad [expr {$pbottom - 1.5}]
+    rect li [expr {$x0 - 0.085}] $ypad [expr {$x0 + 0.085}] [expr {$tail_bottom - 0.32}]
+    gate_pad $x0 $x0 $ypad
+    column $x0 $ypad $yevb
+    stack $x0 $yevb
+    vwire m4 $x0 1.32 $yevb
     via3 $x0 1.32
     hwire m3 [expr {$x0 - 6.0}] [expr {$x0 + 6.0}] 1.32
     set xevb [expr {$x0 + 1.3}]
@@ -358,24 +369,21 @@ proc ::crest::dtsa::draw {} {
         via1 $xs 0.5
     }
 
-    # Take inp up
-    vwire m2 [expr {$x0 - 2.05}] $ygate $height
-
-    # Take inn up over the second stage on metal4
-    set xinn [expr {$x0 + 2.05}]
-    vwire m2 $xinn 0 0.5
-    foreach y [list 0.5 $tinn] {
-        via2 $xinn $y
-        via3 $xinn $y
-        square m3 $xinn $y 0.25
+    # Bring both inputs down from the top edge on metal3, mirrored about the axis
+    # Both lines run down to the lower strip, so each crosses the same buses and the
+    # other input's strip.
+    set xinp [expr {$x0 + 2.05}]
+    set xinn [expr {$x0 - 2.05}]
+    foreach {x ystrip} [list $xinp $ygate $xinn $tinn] {
+        rect m3 [expr {$x - 0.15}] [expr {$tinn - 0.2}] [expr {$x + 0.15}] $height
+        via2 $x $ystrip
     }
-    vwire m4 $xinn 0.5 $tinn
 
     # Label the ports
     set ports [dict create]
     foreach {name layer x y0 y1} [list \
-            inp m2 [expr {$x0 - 2.05}] [expr {$height - 0.3}] $height \
-            inn m2 $xinn 0 0.3 \
+            inp m3 $xinp [expr {$height - 0.3}] $height \
+            inn m3 $xinn [expr {$height - 0.3}] $height \
             ev m2 [expr {$x0 - 1.4}] 0 0.3 \
             ev_b m2 $xevb 0 0.3 \
             outn m2 [expr {$x0 - 14.6 + 0.22}] 0 0.3 \

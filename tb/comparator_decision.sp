@@ -57,12 +57,17 @@ Xdac top dlow dhigh dhigh dhigh dhigh dhigh dhigh dhigh vrefp vrefn vdd 0 cdac
 Xdut top clk comp_en ref_rst ref_set trim4 trimlow trimlow trimlow trimlow vrefp vrefn comp vdd 0
 + comparator_unit
 
+* decision load, the top cell's buffer to the logic and its wire
+Xcomp_buffer comp 0 0 vdd vdd comp_logic sky130_fd_sc_hd__buf_1
+Cwire_comp comp_logic 0 10f
+
 .control
 set num_threads=1
 save v(clk) v(comp) v(vdd) v(xdut.ref)
 
 * values kept in shell variables, since each tran starts a new plot
 set wrong = 0
+set missing = 0
 set times = ( )
 set trips = ( )
 set levels = ( )
@@ -93,8 +98,19 @@ foreach code $codes
     alterparam v8 = $midv
     reset
     tran 20p 66n
+
+    * Preset each measure in the new plot, since a failed meas would leave it unset
+    * or holding a stale value.
+    let supply = -1
+    let cfirst = -1
     meas tran supply FIND v(vdd) AT=1n
     meas tran cfirst FIND v(comp) AT=65.5n
+    let lost = (supply lt 0) + (cfirst lt 0)
+    if lost gt 0
+      echo "measure supply or cfirst missing in the bisection of code $code"
+      let lost = lost + $missing
+      set missing = "$&lost"
+    end
     let up = cfirst gt supply/2
     if up
       set hi = $midv
@@ -127,6 +143,18 @@ foreach code $codes
   reset
   tran 20p 150n
 
+  * preset every measure of this code
+  let supply = -1
+  let reference = -1
+  let s3 = -1
+  let s4 = -1
+  let s5 = -1
+  let s6 = -1
+  let s7 = -1
+  let s8 = -1
+  let trise = -1
+  let tfall = -1
+
   * read each decision 5.5 ns after its falling edge (60.3, 77.0, ... 143.7 ns)
   meas tran supply FIND v(vdd) AT=1n
   let half = supply/2
@@ -147,6 +175,15 @@ foreach code $codes
   meas tran trise TRIG v(clk) VAL=$half TD=75n FALL=1 TARG v(comp) VAL=$half TD=75n RISE=1
   meas tran tfall TRIG v(clk) VAL=$half TD=108n FALL=1 TARG v(comp) VAL=$half TD=108n FALL=1
   set times = ( $times "$&trise" "$&tfall" )
+
+  * count the measures that failed
+  let lost = (supply lt 0) + (reference lt 0) + (s3 lt 0) + (s4 lt 0) + (s5 lt 0) + (s6 lt 0)
+  let lost = lost + (s7 lt 0) + (s8 lt 0) + (trise lt 0) + (tfall lt 0)
+  if lost gt 0
+    echo "$&lost measures missing in the decisions of code $code"
+    let lost = lost + $missing
+    set missing = "$&lost"
+  end
 end
 
 * collect the six times and three trip points
@@ -175,6 +212,12 @@ if $wrong gt 0
   echo "wrong final state in $wrong decisions, t_decide_ns set to 1000"
   let t_decide_ns = 1e3
 end
+
+* Fail it as well when any measure is missing, since no figure can then be trusted
+if $missing gt 0
+  echo "$missing measures missing, t_decide_ns set to 1000"
+  let t_decide_ns = 1e3
+end
 let trip_mv_code0 = (r[0] - 0.76)*1e3
 let trip_mv_code16 = (r[1] - 0.80)*1e3
 let trip_mv_code31 = (r[2] - 0.8375)*1e3
@@ -188,10 +231,11 @@ let fall_ns_code16 = t[3]*1e9
 let rise_ns_code31 = t[4]*1e9
 let fall_ns_code31 = t[5]*1e9
 let wrong_decisions = $wrong
+let missing_measures = $missing
 print ref_mv_code0 ref_mv_code16 ref_mv_code31
 print trip_mv_code0 trip_mv_code16 trip_mv_code31
 print rise_ns_code0 fall_ns_code0 rise_ns_code16 fall_ns_code16 rise_ns_code31 fall_ns_code31
-print wrong_decisions
+print wrong_decisions missing_measures
 print t_decide_ns
 .endc
 .end
