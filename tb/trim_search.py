@@ -2,6 +2,7 @@
 """trim_search: comparator trip points over the trim codes"""
 
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -10,21 +11,30 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from crestcolumn import bench
 from crestcolumn.levels import MeasurementError
-from crestcolumn.trim import CODES, UNTRIMMED, figures_from_offsets, offsets_mv, parse_search
+from crestcolumn.trim import CODES, TEMPERATURES, UNTRIMMED, figures_from_search, offsets_mv, parse_search
 
 DECK = "trim_search.sp"
 LOG = "trim_search.log"
-STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT = "sky130A"
+STANDARD_CELLS = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-# Windows in uV and bisection steps, each ending on a bracket of 0.1 mV or less
+# Windows in uV (half width) and bisection steps, each ending on a bracket of 0.1 mV. A
+# neighbour's window is centred one nominal step from a measured trip, so it is the narrowest.
 NOMINAL_STEP_UV = 2500
-WIDE = (40960, 10)
-ENDS = (12800, 8)
-NEAR = (6400, 7)
+WIDE = (51200, 10)
+NEAR = (1600, 5)
+NEIGHBOUR = (800, 4)
+HELD = (3200, 6)
 NEIGHBOUR_SEARCHES = 4
 BITS = 5
 LOWER, UPPER = UNTRIMMED
 TOP = CODES - 1
+
+# signoff numbers the samples of a draw 1, 2, 3 and so on in SIGNOFF_SEED, plus 10000 times
+# the draw's own number (--seed). The held trim code is simulated at the extreme temperatures
+# on the first samples of every draw, and on a run without mismatch.
+HELD_SAMPLES = 8
+DRAW = 10000
 
 # First decision at the falling edge of C7, read 6 ns later
 STOP_NS = 83
@@ -41,10 +51,28 @@ def environment():
     return setting
 
 
+def standard_cells():
+    """The kit's standard-cell netlist, which must come from $PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise MeasurementError("PDK_ROOT is not set; it must name the folder that holds sky130A")
+    path = os.path.join(root, KIT, STANDARD_CELLS)
+    if not os.path.isfile(path):
+        raise MeasurementError(f"PDK_ROOT={root} holds no {KIT} kit: {path} is missing")
+    return path
+
+
+def holds_trim(seed):
+    if not seed:
+        return True
+    try:
+        return 1 <= int(seed) % DRAW <= HELD_SAMPLES
+    except ValueError as error:
+        raise MeasurementError(f"SIGNOFF_SEED is not a sample number: '{seed}'") from error
+
+
 CIRCUIT = """\
 .param tper={{1/60e6}} tedge=150p tstart=2n
-.param vin_uv={midpoint_uv}
-.param bit4=1 bit3=0 bit2=0 bit1=0 bit0=0
 
 * supplies and reference rails, shared by the DAC and the reference generator
 Vdd vdd 0 {{vdd}}
@@ -67,15 +95,15 @@ Xen_buffer en_src 0 0 vdd vdd comp_en sky130_fd_sc_hd__buf_2
 Vtrack track_src 0 PWL(0 {{vdd}} {{tstart+4*tper}} {{vdd}} {{tstart+4*tper+tedge}} 0)
 Xtrack_buffer track_src 0 0 vdd vdd track sky130_fd_sc_hd__buf_4
 
-* trim code
-Vtrim4 trim4 0 {{bit4*vdd}}
-Vtrim3 trim3 0 {{bit3*vdd}}
-Vtrim2 trim2 0 {{bit2*vdd}}
-Vtrim1 trim1 0 {{bit1*vdd}}
-Vtrim0 trim0 0 {{bit0*vdd}}
+* trim code, set by the search
+Vtrim4 trim4 0 {{vdd}}
+Vtrim3 trim3 0 0
+Vtrim2 trim2 0 0
+Vtrim1 trim1 0 0
+Vtrim0 trim0 0 0
 
 * input through the source impedance and the switch onto the DAC at the sampling word
-Vin vin_source 0 {{vin_uv*1e-6}}
+Vin vin_source 0 {midpoint}
 Rin vin_source vin 1k
 Xswitch vin top track vdd 0 sample_switch
 Vlow dlow 0 0
@@ -87,20 +115,47 @@ Xdut top clk comp_en ref_rst ref_set trim4 trim3 trim2 trim1 trim0 vrefp vrefn c
 """
 
 
-def search(half_uv, steps, label):
-    """Bisection on the first decision for code around center, in uV."""
-    lines = [
-        f"* {label}",
-        "let measured[code] = 1",
-        "set code = \"$&code\"",
-        "echo search code $code",
-    ]
+def indent(lines, depth):
+    return ["  " * depth + line if line else line for line in lines]
+
+
+# The code and the input change with alter, which needs no reset. Nothing reloads the
+# circuit, so the mismatch draw and a temperature set by option temp hold over the run.
+def set_code(vdd):
+    """Drive the trim inputs with the bits of code."""
+    lines = ["set code = \"$&code\""]
     for bit in reversed(range(BITS)):
-        lines += [
-            f"let bit = floor(code/{2 ** bit}) % 2",
-            "set bit = \"$&bit\"",
-            f"alterparam bit{bit} = $bit",
-        ]
+        lines += [f"let bit = floor(code/{2 ** bit}) % 2", f"alter vtrim{bit} dc = bit*{vdd}"]
+    return lines
+
+
+def decide():
+    """One frame with vin at middle (uV), leaving the first decision in $state."""
+    return [
+        "alter vin dc = middle*1e-6",
+        f"tran {STEP_PS}p {STOP_NS}n",
+        "",
+        "* read the decision, then return to the const plot that holds the search state",
+        "let last = length(time) - 1",
+        "let supply = v(vdd)[0]",
+        "let state = (v(comp)[last] gt 0.9*supply) - (v(comp)[last] lt 0.1*supply)",
+        f"let short = time[last] lt {STOP_NS - 0.1}e-9",
+        "set state = \"$&state\"",
+        "set short = \"$&short\"",
+        "destroy all",
+        "setplot const",
+        "let failed = failed + $short",
+        "if $state eq 0",
+        "  let undecided = undecided + 1",
+        "end",
+    ]
+
+
+def search(half_uv, steps, label, vdd, record="trip"):
+    """Bisection on the first decision for code in a window around center, in uV."""
+    lines = [f"* {label}", *set_code(vdd)]
+    if record == "trip":
+        lines += ["let measured[code] = 1", "echo search code $code"]
     lines += [
         f"let low = center - {half_uv}",
         f"let high = center + {half_uv}",
@@ -108,59 +163,54 @@ def search(half_uv, steps, label):
         "let window_high = high",
         f"repeat {steps}",
         "  let middle = (low + high)/2",
-        "  set middle = \"$&middle\"",
-        "  alterparam vin_uv = $middle",
-        "  reset",
-        f"  tran {STEP_PS}p {STOP_NS}n",
-        "",
-        "  * read the decision, then return to the const plot that holds the search state",
-        "  let last = length(time) - 1",
-        "  let supply = v(vdd)[0]",
-        "  let state = (v(comp)[last] gt 0.9*supply) - (v(comp)[last] lt 0.1*supply)",
-        f"  let short = time[last] lt {STOP_NS - 0.1}e-9",
-        "  set state = \"$&state\"",
-        "  set short = \"$&short\"",
-        "  destroy all",
-        "  setplot const",
-        "  let failed = failed + $short",
+        *indent(decide(), 1),
         "  if $state gt 0",
         "    let high = middle",
         "  else",
         "    let low = middle",
         "  end",
-        "  if $state eq 0",
-        "    let undecided = undecided + 1",
-        "  end",
         "end",
-        "let trips[code] = (low + high)/2",
     ]
+    if record == "trip":
+        lines.append("let trips[code] = (low + high)/2")
 
     # Report the window and bracket in volts
     for name in ("window_low", "window_high", "low", "high"):
         lines += [f"let volts = {name}*1e-6", f"set {name} = \"$&volts\""]
-    lines.append("echo trip $code $window_low $window_high $low $high")
+    lines.append(f"echo {record} $code $window_low $window_high $low $high")
     return lines
 
 
-def predicted_trip():
-    """Window centre for code, interpolated between the measured trips of its half."""
+def midpoint_decision(code, midpoint_uv, vdd):
     return [
-        f"if code lt {UPPER}",
-        f"  let center = trips[0] + (trips[{LOWER}] - trips[0])*code/{LOWER}",
-        "else",
-        f"  let center = trips[{UPPER}] + (trips[{TOP}] - trips[{UPPER}])*(code - {UPPER})/{TOP - UPPER}",
-        "end",
-        "let center = floor(center + 0.5)",
+        f"let code = {code}",
+        *set_code(vdd),
+        f"let middle = {midpoint_uv}",
+        *decide(),
+        "echo midpoint $code $state",
     ]
 
 
-def indent(lines, depth):
-    return ["  " * depth + line if line else line for line in lines]
+def best_so_far(midpoint_uv):
+    """The measured code whose trip lies nearest the midpoint, in best."""
+    return [
+        "let best = -1",
+        "let least = 1e9",
+        "let index = 0",
+        f"repeat {CODES}",
+        "  if measured[index] gt 0",
+        f"    let distance = abs(trips[index] - {midpoint_uv})",
+        "    if distance lt least",
+        "      let least = distance",
+        "      let best = index",
+        "    end",
+        "  end",
+        "  let index = index + 1",
+        "end",
+    ]
 
 
-def control(midpoint_uv):
-    half_codes = TOP / 2
-    untrimmed = f"(trips[{LOWER}] + trips[{UPPER}])/2"
+def control(midpoint_uv, vdd, held):
     lines = [
         ".control",
         "set num_threads=1",
@@ -174,32 +224,44 @@ def control(midpoint_uv):
         "",
     ]
 
-    # Codes either side of the midpoint over the whole expected offset
-    for code in UNTRIMMED:
-        lines += [
-            f"let code = {code}",
-            f"let center = {midpoint_uv + round((code - half_codes) * NOMINAL_STEP_UV)}",
-            *search(*WIDE, f"code {code}, wide window"),
-            "",
-        ]
-
-    # Both ends of the range, from the nominal step
-    for code in (0, TOP):
-        lines += [
-            f"let code = {code}",
-            f"let center = floor({untrimmed} + {round((code - half_codes) * NOMINAL_STEP_UV)} + 0.5)",
-            *search(*ENDS, f"code {code}, window from the nominal step"),
-            "",
-        ]
-
-    # Predicted best code, from the untrimmed offset and the measured slope
+    # Code 16 over the whole trim range and beyond
     lines += [
-        f"let slope = (trips[{TOP}] - trips[0])/{TOP}",
-        f"if slope lt {NOMINAL_STEP_UV // 10}",
-        f"  let slope = {NOMINAL_STEP_UV}",
+        f"let code = {UPPER}",
+        f"let center = {midpoint_uv + NOMINAL_STEP_UV // 2}",
+        *search(*WIDE, f"code {UPPER}, wide window", vdd),
+        "",
+    ]
+
+    # Code 15 one nominal step below code 16's trip
+    lines += [
+        f"let code = {LOWER}",
+        f"let center = trips[{UPPER}] - {NOMINAL_STEP_UV}",
+        *search(*NEAR, f"code {LOWER}, window from code {UPPER}", vdd),
+        "",
+    ]
+
+    # Both ends of the range at the midpoint, one decision each
+    for code in (0, TOP):
+        lines += [*midpoint_decision(code, midpoint_uv, vdd), ""]
+
+    # Predicted best code, counting nominal steps from the measured code of its half
+    lines += [
+        f"let below = {midpoint_uv} - trips[{UPPER}]",
+        f"let above = trips[{LOWER}] - {midpoint_uv}",
+        f"let candidate = {UPPER}",
+        "if below gt 0",
+        f"  let candidate = {UPPER} + floor(below/{NOMINAL_STEP_UV} + 0.5)",
         "end",
-        f"let offset = {untrimmed} - {midpoint_uv}",
-        f"let candidate = floor({half_codes} - offset/slope + 0.5)",
+        "if above gt 0",
+        f"  let candidate = {LOWER} - floor(above/{NOMINAL_STEP_UV} + 0.5)",
+        "end",
+        "if below le 0",
+        "  if above le 0",
+        "    if abs(above) lt abs(below)",
+        f"      let candidate = {LOWER}",
+        "    end",
+        "  end",
+        "end",
         "if candidate lt 0",
         "  let candidate = 0",
         "end",
@@ -208,28 +270,20 @@ def control(midpoint_uv):
         "end",
         "if measured[candidate] eq 0",
         "  let code = candidate",
-        *indent(predicted_trip(), 1),
-        *indent(search(*NEAR, "predicted best code"), 1),
+        f"  if code gt {LOWER}",
+        f"    let center = trips[{UPPER}] + (code - {UPPER})*{NOMINAL_STEP_UV}",
+        "  else",
+        f"    let center = trips[{LOWER}] + (code - {LOWER})*{NOMINAL_STEP_UV}",
+        "  end",
+        *indent(search(*NEAR, "predicted best code", vdd), 1),
         "end",
         "",
     ]
 
-    # Neighbours of the best code so far, one a pass
+    # Neighbours of the best code so far, one a pass, a nominal step from its trip
     lines += [
         f"repeat {NEIGHBOUR_SEARCHES}",
-        "  let best = -1",
-        "  let least = 1e9",
-        "  let index = 0",
-        f"  repeat {CODES}",
-        "    if measured[index] gt 0",
-        f"      let distance = abs(trips[index] - {midpoint_uv})",
-        "      if distance lt least",
-        "        let least = distance",
-        "        let best = index",
-        "      end",
-        "    end",
-        "    let index = index + 1",
-        "  end",
+        *indent(best_so_far(midpoint_uv), 1),
         "  let candidate = -1",
         "  if best gt 0",
         "    if measured[best - 1] eq 0",
@@ -245,11 +299,24 @@ def control(midpoint_uv):
         "  end",
         "  if candidate ge 0",
         "    let code = candidate",
-        *indent(predicted_trip(), 2),
-        *indent(search(*NEAR, "neighbour of the best code"), 2),
+        f"    let center = trips[best] + (code - best)*{NOMINAL_STEP_UV}",
+        *indent(search(*NEIGHBOUR, "neighbour of the best code", vdd), 2),
         "  end",
         "end",
         "",
+    ]
+
+    # Best code held at the extreme temperatures, in the same run so that the draw holds
+    if held:
+        lines += [*best_so_far(midpoint_uv), "let code = best", "let center = trips[best]"]
+        for name, temperature in TEMPERATURES.items():
+            lines += [
+                f"option temp={temperature:g}",
+                *search(*HELD, f"best code held {name}", vdd, f"held {temperature:g}"),
+            ]
+        lines.append("")
+
+    lines += [
         "set undecided = \"$&undecided\"",
         "set failed = \"$&failed\"",
         "echo undecided $undecided",
@@ -260,17 +327,16 @@ def control(midpoint_uv):
     return lines
 
 
-def write_deck(path, setting):
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+def write_deck(path, setting, cells, held):
     midpoint_uv = round(0.5 * (setting["vrefp"] + setting["vrefn"]) * 1e6)
     lines = [
         "* Comparator trip points over the trim codes",
         f".include {setting['header']}",
         f".include {setting['netlist']}",
-        f".include {os.path.join(pdk, STANDARD_CELLS)}",
+        f".include {cells}",
         "",
-        CIRCUIT.format(midpoint_uv=midpoint_uv),
-        *control(midpoint_uv),
+        CIRCUIT.format(midpoint=midpoint_uv * 1e-6),
+        *control(midpoint_uv, setting["vdd"], held),
         ".end",
     ]
     with open(path, "w") as deck:
@@ -278,10 +344,12 @@ def write_deck(path, setting):
 
 
 def main():
+    cells = standard_cells()
     setting = environment()
+    held = holds_trim(setting["seed"])
     deck = os.path.join(setting["folder"], DECK)
     log = os.path.join(setting["folder"], LOG)
-    write_deck(deck, setting)
+    write_deck(deck, setting, cells, held)
 
     # Run the whole search in one process, so the mismatch draw holds over every code
     print(f"trim_search {setting['label']}: running ngspice on {deck}", flush=True)
@@ -289,18 +357,28 @@ def main():
     with open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", DECK], cwd=setting["folder"],
                                 stdout=output, stderr=subprocess.STDOUT)
-    print(f"trim_search {setting['label']}: ngspice took {time.monotonic() - start:.0f} s", flush=True)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"trim_search {setting['label']}: ngspice took {time.monotonic() - start:.0f} s, "
+          f"{used.ru_utime + used.ru_stime:.0f} CPU-s", flush=True)
     if result.returncode != 0:
         raise MeasurementError(f"ngspice exited with {result.returncode}, see {log}")
 
     # Report each code measured, then the figures
     with open(log) as output:
-        text = output.read()
-    offsets = offsets_mv(parse_search(text), setting["vrefp"], setting["vrefn"])
+        found = parse_search(output.read())
+    offsets = offsets_mv(found.trips, setting["vrefp"], setting["vrefn"])
     for code in sorted(offsets):
         print(f"trim_search {setting['label']}: code {code}, offset {offsets[code]:+.3f} mV")
-    values = figures_from_offsets(offsets)
-    for name in ("offset_untrimmed_mv", "trim_code", "offset_trimmed_mv", "covered"):
+    for code, side in sorted(found.sides.items()):
+        print(f"trim_search {setting['label']}: code {code}, offset {'above' if side > 0 else 'below'} zero")
+    values = figures_from_search(found, setting["vrefp"], setting["vrefn"])
+    names = ["offset_untrimmed_mv", "trim_code", "offset_trimmed_mv", "covered"]
+    if held:
+        names += [f"offset_trimmed_{name}_mv" for name in TEMPERATURES]
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise MeasurementError(f"no trip point with the trim code held for {', '.join(missing)}")
+    for name in names:
         print(f"{name} = {values[name]:.6g}")
 
 

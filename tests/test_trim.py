@@ -5,7 +5,8 @@ import os
 import pytest
 
 from crestcolumn.levels import MeasurementError
-from crestcolumn.trim import best_code, figures, is_covered, offsets_mv, parse_search, parse_trip
+from crestcolumn.trim import (best_code, figures, is_covered, offsets_mv, parse_held, parse_midpoint,
+                              parse_search, parse_trip)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 VREFP = 1.3
@@ -35,7 +36,7 @@ def test_simulator_log():
     assert result["trim_code"] == 16
     assert result["offset_trimmed_mv"] == pytest.approx(0.41, abs=1e-6)
     assert result["covered"] == 1
-    offsets = offsets_mv(parse_search(case("trim_ngspice.log")), VREFP, VREFN)
+    offsets = offsets_mv(parse_search(case("trim_ngspice.log")).trips, VREFP, VREFN)
     assert offsets[0] == pytest.approx(-39.94, abs=1e-6)
     assert offsets[31] == pytest.approx(38.26, abs=1e-6)
 
@@ -97,3 +98,68 @@ def test_counts_must_be_zero():
         parse_search(text)
     with pytest.raises(MeasurementError):
         parse_search(text.replace("undecided 2\n", ""))
+
+
+def test_held_code_and_midpoint_decisions():
+    # The same +3.0 mV of offset, with the ends decided at the midpoint and code 14 held
+    print("reading a search with the ends decided at the midpoint and the code held")
+    result = figures(case("trim_held.log"), VREFP, VREFN)
+    assert result["offset_untrimmed_mv"] == pytest.approx(3.0, abs=1e-6)
+    assert result["trim_code"] == 14
+    assert result["offset_trimmed_mv"] == pytest.approx(0.75, abs=1e-6)
+    assert result["covered"] == 1
+    assert result["offset_trimmed_cold_mv"] == pytest.approx(1.25, abs=1e-6)
+    assert result["offset_trimmed_hot_mv"] == pytest.approx(0.45, abs=1e-6)
+    assert parse_search(case("trim_held.log")).sides == {0: -1, 31: 1}
+
+
+def test_held_figures_only_where_measured():
+    text = "\n".join(line for line in case("trim_held.log").splitlines() if not line.startswith("held"))
+    result = figures(text, VREFP, VREFN)
+    assert "offset_trimmed_cold_mv" not in result
+    assert "offset_trimmed_hot_mv" not in result
+    assert result["trim_code"] == 14
+
+
+def test_uncovered_at_the_midpoint():
+    print("reading a search whose two ends lie on the same side of the midpoint")
+    text = case("trim_held.log").replace("midpoint 31 -1", "midpoint 31 1")
+    assert figures(text, VREFP, VREFN)["covered"] == 0
+    assert not is_covered({0: -1, 31: -1})
+    assert is_covered({0: -1, 31: 1})
+
+
+def test_midpoint_and_held_records():
+    assert parse_midpoint("midpoint 31 -1") == (31, 1)
+    assert parse_midpoint("midpoint 0 1") == (0, -1)
+    with pytest.raises(MeasurementError, match="undecided"):
+        parse_midpoint("midpoint 0 0")
+    with pytest.raises(MeasurementError):
+        parse_midpoint("midpoint 32 1")
+    assert parse_held("held -20 14 0.79605 0.80245 0.7987 0.7988") == (-20.0, 14, pytest.approx(0.79875))
+    with pytest.raises(MeasurementError, match="below"):
+        parse_held("held -20 14 0.79605 0.80245 0.79605 0.79615")
+    with pytest.raises(MeasurementError, match="above"):
+        parse_held("held 85 14 0.79605 0.80245 0.80235 0.80245")
+    with pytest.raises(MeasurementError, match="too wide"):
+        parse_held("held 85 14 0.79605 0.80245 0.7990 0.7996")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("midpoint 31 -1", ""),
+    ("midpoint 0 1", "midpoint 0 0"),
+    ("midpoint 0 1", "midpoint 0 1\nmidpoint 0 1"),
+    ("held -20 14", "held -20 13"),
+    ("held -20 14 0.79605 0.80245 0.7987 0.7988", "held -20 14 0.79605 0.80245 0.7987 0.79x88"),
+    ("held 85 14", "held 27 14"),
+    ("held 85 14 0.79605 0.80245 0.7995 0.7996", "held -20 14 0.79605 0.80245 0.7995 0.7996"),
+    ("trip 13 0.79515 0.79835 0.7967 0.7968", "trip 13 0.79515 0.79835 0.79515 0.79525"),
+])
+def test_bad_held_searches_fail(old, new):
+    # A missing or undecided end, a repeat, a held code other than the trim code, a garbled or
+    # unnamed temperature, and a neighbour at its window edge
+    print(f"reading trim_held.log with '{old}' replaced")
+    text = case("trim_held.log")
+    assert old in text
+    with pytest.raises(MeasurementError):
+        figures(text.replace(old, new), VREFP, VREFN)
