@@ -1,6 +1,6 @@
 * crestcolumn top cell
 * The logic (subcircuit sar_logic) is supplied by the testbench: the routed netlist
-* in cells/sar_logic.spice, or the d_cosim stand-in in cells/sar_logic_cosim.spice.
+* in build/flow/sar_logic.spice, written by make flow, or the d_cosim stand-in in cells/sar_logic_cosim.spice.
 .subckt crestcolumn vin vrefp vrefn clk rst_n start trim4 trim3 trim2 trim1 trim0
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid vdd vss
 

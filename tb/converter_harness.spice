@@ -1,10 +1,13 @@
 * crestcolumn converter harness
 * The deck that includes this file includes the SAR logic first: the routed
-* netlist (cells/sar_logic.spice) or the co-simulated RTL (cells/sar_logic_cosim.spice).
+* netlist that the flow writes (build/flow/sar_logic.spice) or the co-simulated RTL (cells/sar_logic_cosim.spice).
 .include cells/crestcolumn.spice
 
 * 60 MHz clock, frame of 12 cycles
 .param tper={1/60e6} tedge=150p tstart=2n
+
+* Short time steps around every sampling and evaluating edge
+.include tb/step_grid.spice
 
 * Supplies and rails
 vdd vdd 0 {vdd}

@@ -2,7 +2,7 @@ converter_power: supply and reference power over whole frames at 5 MS/s
 
 * The routed SAR logic runs on the kit's cell transistors and shares vdd with the
 * analog blocks, the top cell's buffers and the clock buffer.
-.include cells/sar_logic.spice
+.include build/flow/sar_logic.spice
 .include tb/converter_harness.spice
 
 * Levels alternate low and high, one a frame, changed while the switch is open
@@ -13,10 +13,9 @@ vin vsrc 0 pwl(0 0.35 {tmid+tframe} 0.35 {tmid+tframe+1n} 1.25
 
 .control
 save i(vdd) i(vrefp_src) i(vrefn_src) v(vdd) v(vrefp_src) v(vrefn_src)
-* KLU and steps of up to 200 ps between edges, as in converter_levels, because the
-* routed logic's cell transistors set the run time
+* KLU and the harness's step grid, as in converter_levels
 option klu
-tran 50p 0.95u 0 200p
+tran 50p 0.95u 0 $&max_step
 
 * Average over three frames, from the rising edge that samples the second frame
 let tper = 1/60e6

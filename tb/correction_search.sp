@@ -2,7 +2,7 @@ correction_search: code at one input level, for the typical correction
 
 * Held at vin_level from the start, so the second frame after reset sees a
 * fully settled top plate. The generator sweeps vin_level with --at.
-.include cells/sar_logic.spice
+.include build/flow/sar_logic.spice
 .include tb/converter_harness.spice
 
 .param vin_level=0.35
@@ -10,10 +10,9 @@ vin vsrc 0 {vin_level}
 
 .control
 save v(valid) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-* KLU and steps of up to 200 ps between edges, as in converter_levels, because the
-* routed logic's cell transistors set the run time
+* KLU and the harness's step grid, as in converter_levels
 option klu
-tran 50p 0.47u 0 200p
+tran 50p 0.47u 0 $&max_step
 
 * Read the second frame's word half a cycle after valid rises
 meas tran tvalid when v(valid)=0.9 rise=2

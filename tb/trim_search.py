@@ -10,13 +10,12 @@ import time
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from crestcolumn import bench
+from crestcolumn.stepgrid import frame_windows, grid_lines
 from crestcolumn.levels import MeasurementError
 from crestcolumn.trim import CODES, TEMPERATURES, UNTRIMMED, figures_from_search, offsets_mv, parse_search
 
 DECK = "trim_search.sp"
 LOG = "trim_search.log"
-KIT = "sky130A"
-STANDARD_CELLS = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # Windows in uV (half width) and bisection steps, each ending on a bracket of 0.1 mV. A
 # neighbour's window is centred one nominal step from a measured trip, so it is the narrowest.
@@ -39,27 +38,16 @@ DRAW = 10000
 # First decision at the falling edge of C7, read 6 ns later
 STOP_NS = 83
 
-# Largest time step. Only the decision's final state is read. Against 20 ps steps, 50 ps
-# steps moved the trip points of two samples at tt by up to 0.25 mV, a tenth of the trim
-# step, and halve the run time.
-STEP_PS = 50
+# Largest time step, with steps of 20 ps at most around the sampling edge (C7's rising
+# edge) and the evaluating edge, where the sampled charge and the decision are made
+LARGEST_STEP = "50p"
+SAMPLING_CYCLE = 4
 
 
 def environment():
     setting = bench.environment()
     setting["label"] = " ".join(filter(None, (setting["corner"], setting["seed"])))
     return setting
-
-
-def standard_cells():
-    """The kit's standard-cell netlist, which must come from $PDK_ROOT."""
-    root = os.environ.get("PDK_ROOT", "")
-    if not root:
-        raise MeasurementError("PDK_ROOT is not set; it must name the folder that holds sky130A")
-    path = os.path.join(root, KIT, STANDARD_CELLS)
-    if not os.path.isfile(path):
-        raise MeasurementError(f"PDK_ROOT={root} holds no {KIT} kit: {path} is missing")
-    return path
 
 
 def holds_trim(seed):
@@ -133,7 +121,7 @@ def decide():
     """One frame with vin at middle (uV), leaving the first decision in $state."""
     return [
         "alter vin dc = middle*1e-6",
-        f"tran {STEP_PS}p {STOP_NS}n",
+        f"tran 50p {STOP_NS}n 0 $&max_step",
         "",
         "* read the decision, then return to the const plot that holds the search state",
         "let last = length(time) - 1",
@@ -336,6 +324,10 @@ def write_deck(path, setting, cells, held):
         f".include {cells}",
         "",
         CIRCUIT.format(midpoint=midpoint_uv * 1e-6),
+        "* short steps around the sampling and evaluating edges",
+        *grid_lines(frame_windows(lambda offset: f"tstart+{SAMPLING_CYCLE + offset:g}*tper", decisions=1),
+                    LARGEST_STEP, setting["step_halved"]),
+        "",
         *control(midpoint_uv, setting["vdd"], held),
         ".end",
     ]
@@ -344,7 +336,7 @@ def write_deck(path, setting, cells, held):
 
 
 def main():
-    cells = standard_cells()
+    cells = bench.standard_cells()
     setting = environment()
     held = holds_trim(setting["seed"])
     deck = os.path.join(setting["folder"], DECK)
