@@ -5,6 +5,7 @@ import re
 
 from crestcolumn.levels import MeasurementError
 from crestcolumn.model import BITS, CODES, SAMPLING_WORD
+from crestcolumn.stepgrid import frame_windows, grid_lines
 
 RECORD = re.compile(r"^model_block (\w+) (\S+)$")
 DONE = "model_block done"
@@ -243,28 +244,36 @@ def frame_states(words):
     return states
 
 
-def frames_circuit(vrefp, vrefn, inputs=FRAME_INPUTS_V):
-    """Deck body: frames at 60 MHz, the top plate and the reference read at each decision."""
-    states = []
-    for vin in inputs:
-        states += frame_states(sar_words(vin, vrefp, vrefn))
-    cycles = len(states)
-    stop = START_NS + PERIOD_NS * (cycles + 0.75)
+def clock_edge(cycle):
+    """Time of the clock source's edge that starts cycle, as a SPICE value."""
+    return f"{START_NS + PERIOD_NS * cycle:.4f}n"
 
-    # Change each register's input a quarter cycle before the edge that loads it
-    sources = []
+
+def registered_sources(states, changes=None):
+    """Register inputs for each cycle's state, then the registers and the top cell's buffers.
+
+    changes maps a register's name to a SPICE value that replaces its level in given cycles.
+    """
+    lines = []
     for name in REGISTERED:
         levels = [(0.0, "{vdd}" if states[0][name] else "0")]
-        for cycle in range(1, cycles):
-            levels.append((PERIOD_NS * (cycle - 0.25), "{vdd}" if states[cycle][name] else "0"))
-        sources.append((name, levels))
+        for cycle in range(1, len(states)):
+            level = "{vdd}" if states[cycle][name] else "0"
+            level = (changes or {}).get((name, cycle), level)
+            levels.append((PERIOD_NS * (cycle - 0.25), level))
+        lines += [f"V{name} {name}_next 0 {pwl(level_points(levels, START_NS))}",
+                  f"X{name}_register clk {name}_next 0 0 vdd vdd {name}_logic sky130_fd_sc_hd__dfxtp_1",
+                  *buffered(f"{name}_logic", name)]
+    return lines
 
-    # Apply each input in the middle of the conversion before it, while the switch is open
-    vin_levels = [(0.0, inputs[0])]
-    for number, vin in enumerate(inputs[1:], start=1):
-        vin_levels.append((PERIOD_NS * (FRAME_CYCLES * number - 4), vin))
 
-    lines = [
+def clocked_front(vin_levels, frames, decisions=BITS, step_halved=0):
+    """Supplies, clock, trim, input and the short-step grid of clocked frames."""
+    windows = []
+    for frame in range(frames):
+        first = frame * FRAME_CYCLES + FIRST_DECISION
+        windows += frame_windows(lambda offset, first=first: clock_edge(first + offset), decisions)
+    return [
         *SUPPLIES,
         "* 60 MHz clock through a kit clock buffer, cycle k from tstart + k tper",
         f"Vclk clk_source 0 PULSE(0 {{vdd}} {START_NS}n {EDGE_NS}n {EDGE_NS}n "
@@ -272,19 +281,35 @@ def frames_circuit(vrefp, vrefn, inputs=FRAME_INPUTS_V):
         "Xclk_buffer clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4",
         *trim_and_input(vin_levels),
         "",
+        "* short steps around the sampling and evaluating edges",
+        *grid_lines(windows, step_halved=step_halved),
+        "",
         "* registers standing in for the logic, then the top cell's buffers",
     ]
-    for name, levels in sources:
-        lines += [f"V{name} {name}_next 0 {pwl(level_points(levels, START_NS))}",
-                  f"X{name}_register clk {name}_next 0 0 vdd vdd {name}_logic sky130_fd_sc_hd__dfxtp_1",
-                  *buffered(f"{name}_logic", name)]
-    lines += [
+
+
+def frames_circuit(vrefp, vrefn, inputs=FRAME_INPUTS_V, step_halved=0):
+    """Deck body: frames at 60 MHz, the top plate and the reference read at each decision."""
+    states = []
+    for vin in inputs:
+        states += frame_states(sar_words(vin, vrefp, vrefn))
+    cycles = len(states)
+    stop = START_NS + PERIOD_NS * (cycles + 0.75)
+
+    # Apply each input in the middle of the conversion before it, while the switch is open
+    vin_levels = [(0.0, inputs[0])]
+    for number, vin in enumerate(inputs[1:], start=1):
+        vin_levels.append((PERIOD_NS * (FRAME_CYCLES * number - 4), vin))
+
+    lines = [
+        *clocked_front(vin_levels, len(inputs), step_halved=step_halved),
+        *registered_sources(states),
         *FRONT_END,
         "",
         ".control",
         "set num_threads=1",
         "save v(top) v(xcomparator.ref)",
-        f"tran 50p {stop:.4f}n",
+        f"tran 50p {stop:.4f}n 0 $&max_step",
     ]
 
     # Read both comparator inputs as the clock pin falls at each decision
@@ -298,6 +323,101 @@ def frames_circuit(vrefp, vrefn, inputs=FRAME_INPUTS_V):
                           f"echo \"model_block {name} $&{name}\""]
     lines += [f"echo \"{DONE}\"", ".endc"]
     return lines
+
+
+# Comparator thresholds in a frame: the first decision at code 128's edge, and C6 after an
+# MSB of each sign at the edges of codes 192 and 64. Each window is centred where the
+# measured weights put the edge with no offset, and ends on a bracket of 23 uV.
+THRESHOLDS = (("c7", None), ("c6_after_one", 1), ("c6_after_zero", 0))
+THRESHOLD_HALF_WINDOW_V = 6e-3
+THRESHOLD_STEPS = 9
+THRESHOLD_BRACKET_V = 2.5e-5
+READ_AFTER_NS = 5.5
+
+
+def threshold_centres(weights, vrefp, vrefn):
+    """Inputs at which each decision of THRESHOLDS would flip with no offset and no residual."""
+    rail = vrefp - vrefn
+    middle = 0.5 * (vrefp + vrefn)
+    msb, next_bit = weights[BITS - 1], weights[BITS - 2]
+    return {"c7": middle, "c6_after_one": middle + rail * (msb - next_bit), "c6_after_zero": middle - rail * next_bit}
+
+
+def thresholds_circuit(vrefp, vrefn, weights, step_halved=0):
+    """Deck body: bisections on the input for the C7 and C6 decisions of one frame."""
+    centres = threshold_centres(weights, vrefp, vrefn)
+    states = frame_states([SAMPLING_WORD] + [SAMPLING_WORD & ~(1 << (BITS - 2))] * (BITS - 1))
+    states = states[:FIRST_DECISION + 2]
+    stop = START_NS + PERIOD_NS * (FIRST_DECISION + 1.5) + READ_AFTER_NS + 0.5
+
+    # Bit 7 in C6 follows the parameter msb, as after a C7 decision of that sign
+    changes = {("d7", FIRST_DECISION + 1): "{msb*vdd}"}
+    lines = [
+        ".param vin_level=0.8 msb=1",
+        *clocked_front([(0.0, "{vin_level}")], 1, decisions=2, step_halved=step_halved),
+        *registered_sources(states, changes),
+        *FRONT_END,
+        "",
+        ".control",
+        "set num_threads=1",
+        "save v(comp) v(vdd)",
+    ]
+    for name, msb in THRESHOLDS:
+        decision = FIRST_DECISION if msb is None else FIRST_DECISION + 1
+        read = START_NS + PERIOD_NS * (decision + 0.5) + READ_AFTER_NS
+        centre = centres[name]
+        lines += [
+            f"* {name}",
+            "setplot const",
+            f"let low = {centre - THRESHOLD_HALF_WINDOW_V:.6f}",
+            f"let high = {centre + THRESHOLD_HALF_WINDOW_V:.6f}",
+            f"alterparam msb = {1 if msb is None else msb}",
+            f"repeat {THRESHOLD_STEPS}",
+            "  let middle = (low + high)/2",
+            "  set middle = \"$&middle\"",
+            "  alterparam vin_level = $middle",
+            "  reset",
+            f"  tran 50p {stop:.4f}n 0 $&max_step",
+            f"  meas tran decided FIND v(comp) AT={read:.4f}n",
+            "  meas tran supply FIND v(vdd) AT=1n",
+            "  let above = decided gt supply/2",
+            "  set above = \"$&above\"",
+            "  destroy all",
+            "  setplot const",
+            "  if $above",
+            "    let high = middle",
+            "  else",
+            "    let low = middle",
+            "  end",
+            "end",
+            f"let {name}_trip = (low + high)/2",
+            f"let {name}_window = (high - low)",
+            f"echo \"model_block {name}_trip $&{name}_trip\"",
+            f"echo \"model_block {name}_bracket $&{name}_window\"",
+        ]
+    lines += [f"echo \"{DONE}\"", ".endc"]
+    return lines
+
+
+def threshold_figures(values, weights, vrefp, vrefn):
+    """Input at the C7 decision's flip, and at C6's after an MSB of 1 and of 0.
+
+    A trip at its window's edge means the decision never changed sign inside it.
+    """
+    centres = threshold_centres(weights, vrefp, vrefn)
+    trips = {}
+    for name, _ in THRESHOLDS:
+        for key in (f"{name}_trip", f"{name}_bracket"):
+            if key not in values:
+                raise MeasurementError(f"block result {key} is missing")
+        centre = centres[name]
+        if abs(values[f"{name}_trip"] - centre) > THRESHOLD_HALF_WINDOW_V - THRESHOLD_BRACKET_V:
+            raise MeasurementError(f"{name}: the decision did not change within "
+                                   f"{THRESHOLD_HALF_WINDOW_V * 1e3:.0f} mV of {centre:.4f} V")
+        if values[f"{name}_bracket"] > THRESHOLD_BRACKET_V:
+            raise MeasurementError(f"{name}: bracket of {values[f'{name}_bracket'] * 1e3:.4f} mV is too wide")
+        trips[name] = values[f"{name}_trip"]
+    return trips["c7"], (trips["c6_after_one"], trips["c6_after_zero"])
 
 
 def frame_figures(values, weights, vrefp, vrefn, inputs=FRAME_INPUTS_V):

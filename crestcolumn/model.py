@@ -4,6 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from cells import cdac, refgen
+
 BITS = 8
 CODES = 2 ** BITS
 SAMPLING_WORD = 0b0111_1111
@@ -11,7 +13,13 @@ BOLTZMANN = 1.380649e-23
 
 # MIM matching of the kit: sigma of dC/C times the square root of the area in um^2
 MIM_MATCHING_UM = 0.028
-DAC_UNIT_AREA_UM2 = 9.0
+DAC_UNIT_AREA_UM2 = cdac.UNIT_SIZE_UM ** 2
+
+# Reference generator for kT/C: main-P, main-N with its parasitic allowance, and the trim units
+REFERENCE_UNITS = 2 * refgen.MAIN_UNITS + 2 ** refgen.TRIM_BITS - 1
+
+# Word of the C6 decision with bit 7 cleared
+C6_WORD = SAMPLING_WORD & ~(1 << (BITS - 2))
 
 
 @dataclass(frozen=True)
@@ -24,7 +32,10 @@ class BlockFigures:
     have brought it back near the trip point: the switch's injection and the nonlinear
     part of the top-plate capacitance together. trip_v is the input at which the first
     decision (C7) flips, and reference_drift_v the reference output's move from the C7
-    decision to each decision, C7 first.
+    decision to each decision, C7 first. later_trip_v holds the inputs at which the C6
+    decision flips after an MSB of 1 and after one of 0 (the edges of codes 192 and 64).
+    The comparator's threshold in every decision after C7 is taken from these, beyond the
+    average drift.
     """
     vrefp: float
     vrefn: float
@@ -34,6 +45,7 @@ class BlockFigures:
     residual_v: tuple
     trip_v: float
     reference_drift_v: tuple
+    later_trip_v: tuple
     comparator_noise_v: float
     dac_capacitance_f: float
     reference_capacitance_f: float
@@ -87,6 +99,13 @@ class Converter:
         # Trip point on the top plate, from the trip found at the input with the sampling word
         self.trip_top_v = self.sampled_top(figures.trip_v)
 
+        # Threshold shift of the later decisions, after an MSB of 0 and of 1, from the C6 trips
+        shift = []
+        for msb, vin in zip((1, 0), figures.later_trip_v):
+            top = self.top(self.sampled_top(vin), (msb << (BITS - 1)) | C6_WORD)
+            shift.append(float(top - self.trip_top_v - figures.reference_drift_v[1]))
+        self.later_shift_v = np.array(shift[::-1])
+
         # Noise: kT/C on the DAC and on the reference output, once a conversion, and the
         # comparator's own noise at every decision
         self.dac_ktc_v = ktc_noise_v(figures.dac_capacitance_f, figures.temp_c)
@@ -115,7 +134,10 @@ class Converter:
         upper = np.zeros(vin.shape, dtype=np.int64)
         for bit in reversed(range(BITS)):
             trial = upper | ((1 << bit) - 1)
-            decision = self.top(sampled, trial) - trip - self.figures.reference_drift_v[BITS - 1 - bit]
+            threshold = trip + self.figures.reference_drift_v[BITS - 1 - bit]
+            if bit < BITS - 1:
+                threshold = threshold + self.later_shift_v[upper >> (BITS - 1)]
+            decision = self.top(sampled, trial) - threshold
             if rng is not None:
                 decision = decision + rng.normal(0.0, self.figures.comparator_noise_v, vin.shape)
             upper = upper | np.where(decision > 0, 1 << bit, 0)
@@ -172,3 +194,17 @@ def sine_inputs(figures, samples, cycles, amplitude_dbfs):
     middle = 0.5 * (figures.vrefp + figures.vrefn)
     phase = 2 * np.pi * cycles * np.arange(samples) / samples
     return middle + amplitude * np.sin(phase + 0.1)
+
+
+def distance_to_code_v(transitions_v, vin, code):
+    """How far vin lies outside the input range that the model gives code, zero inside it.
+
+    transitions_v holds the lower edges of codes 1 to 255.
+    """
+    if not 0 <= code < CODES:
+        raise ValueError(f"code {code} is out of range")
+    if len(transitions_v) != CODES - 1:
+        raise ValueError(f"expected {CODES - 1} transitions, found {len(transitions_v)}")
+    low = transitions_v[code - 1] if code > 0 else -np.inf
+    high = transitions_v[code] if code < CODES - 1 else np.inf
+    return float(max(low - vin, vin - high, 0.0))

@@ -17,11 +17,10 @@ from crestcolumn import bench, blocks
 from crestcolumn.bench import NUMBER, SIMULATOR_ERROR
 from crestcolumn.levels import MeasurementError, decode_frames, read_wrdata
 from crestcolumn.linearity import LinearityError, ramp_linearity
-from crestcolumn.model import (BlockFigures, CODES, Converter, attenuation, mismatched_weights, ramp_inputs,
-                               sine_inputs)
+from crestcolumn.model import (BlockFigures, CODES, REFERENCE_UNITS, Converter, attenuation, distance_to_code_v,
+                               mismatched_weights, ramp_inputs, sine_inputs)
 from crestcolumn.spectrum import SpectrumError, coherent_cycles, sndr_db
 
-STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 NOISE_DECK = "tb/comparator_noise.sp"
 
 # The trip point's bisection reads only each decision's final state, so its transients take
@@ -35,8 +34,8 @@ LEVELS_DECK = "tb/converter_levels_cosim.sp"
 LEVEL_NAMES = ["vsrc", "track", "valid", "dout7", "dout6", "dout5", "dout4", "dout3", "dout2", "dout1", "dout0"]
 LEVELS = 8
 
-# Reference generator for kT/C: main-P, main-N with its parasitic allowance, and the trim units
-REFERENCE_UNITS = 2 * 184 + 31
+# The correction's two codes and the first decision's code
+COMPARED_EDGES = (13, 128, 243)
 
 # Linearity: seeded mismatch draws, each a slow ramp, and a coherent sine
 DRAWS = 100
@@ -79,12 +78,12 @@ def extracted_names(setting, lines):
 
 def run(setting, name, body):
     """Write a deck around body, run ngspice and return its log."""
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    cells = bench.standard_cells()
     deck = os.path.join(setting["folder"], f"{name}.sp")
     log = os.path.join(setting["folder"], f"{name}.log")
     with open(deck, "w") as output:
         output.write("\n".join([f"* model block run: {name}", f".include {setting['header']}",
-                                f".include {setting['netlist']}", f".include {os.path.join(pdk, STANDARD_CELLS)}",
+                                f".include {setting['netlist']}", f".include {cells}",
                                 *body, ".end"]) + "\n")
     report(setting, f"running ngspice on {deck}")
     start = time.monotonic()
@@ -128,29 +127,37 @@ def block_figures(setting):
         report(setting, f"bit {index}: weight {weights[index] * CODES:.4f} units of 1/256")
 
     # Sampling residual and reference drift in the converter's own clocked frames
-    frames = blocks.parse(run(setting, "frames", blocks.frames_circuit(setting["vrefp"], setting["vrefn"])))
+    frames = blocks.parse(run(setting, "frames", blocks.frames_circuit(setting["vrefp"], setting["vrefn"],
+                                                                       step_halved=setting["step_halved"])))
     inputs, residual, drift = blocks.frame_figures(frames, weights, setting["vrefp"], setting["vrefn"])
     for vin, value in zip(inputs, residual):
         report(setting, f"sampling residual at {vin:.3f} V: {value * 1e3:+.3f} mV")
     report(setting, "reference drift from C7, mV: " + " ".join(f"{value * 1e3:+.3f}" for value in drift))
 
-    # Trip point and comparator noise from the noise estimate's own circuit
+    # Thresholds of the first decision and of C6 after an MSB of each sign, in a frame
+    thresholds = blocks.parse(run(setting, "thresholds", blocks.thresholds_circuit(
+        setting["vrefp"], setting["vrefn"], weights, setting["step_halved"])))
+    trip_v, later_trip_v = blocks.threshold_figures(thresholds, weights, setting["vrefp"], setting["vrefn"])
+    middle = 0.5 * (setting["vrefp"] + setting["vrefn"])
+    report(setting, f"C7 trip {(trip_v - middle) * 1e3:+.3f} mV from mid-rail, C6 trips after an MSB of 1 "
+                    f"and 0 at {later_trip_v[0]:.6f} and {later_trip_v[1]:.6f} V")
+
+    # Comparator noise from the noise estimate's own circuit
     noise_body = [line.replace(*NOISE_BISECTION_STEP) for line in deck_body(NOISE_DECK)
                   if not re.match(r"^\.include\s", line, re.IGNORECASE)]
     if not any(NOISE_BISECTION_STEP[1] in line for line in noise_body):
         raise MeasurementError(f"{NOISE_DECK} no longer holds '{NOISE_BISECTION_STEP[0]}'")
     noise_log = run(setting, "noise", extracted_names(setting, noise_body))
-    trip_mv = printed(noise_log, "trip_mv", "the noise run")
+    noise_trip_mv = printed(noise_log, "trip_mv", "the noise run")
     comparator_mv = printed(noise_log, "comparator_mv", "the noise run")
-    report(setting, f"trip {trip_mv:+.3f} mV from mid-rail, comparator noise {comparator_mv:.4f} mV rms "
-                    f"(.noise estimate)")
+    report(setting, f"noise circuit's first-decision trip {noise_trip_mv:+.3f} mV from mid-rail, comparator "
+                    f"noise {comparator_mv:.4f} mV rms (.noise estimate)")
 
-    middle = 0.5 * (setting["vrefp"] + setting["vrefn"])
     dac_unit = values["unit_dac_f"]
     return BlockFigures(
         vrefp=setting["vrefp"], vrefn=setting["vrefn"], temp_c=setting["temp"], weights=tuple(weights),
         residual_inputs_v=tuple(sorted(inputs)), residual_v=tuple(value for _, value in sorted(zip(inputs, residual))),
-        trip_v=middle + trip_mv * 1e-3, reference_drift_v=tuple(drift),
+        trip_v=trip_v, reference_drift_v=tuple(drift), later_trip_v=later_trip_v,
         comparator_noise_v=comparator_mv * 1e-3, dac_capacitance_f=CODES * dac_unit / attenuation(weights),
         reference_capacitance_f=REFERENCE_UNITS * values["unit_ref_f"])
 
@@ -221,15 +228,23 @@ def main():
                     f"{nominal.reference_ktc_v * 1e3:.4f} mV on {figures.reference_capacitance_f * 1e12:.3f} pF")
     print(f"noise_mv = {noise * 1e3:.4f}")
 
-    # Compare with the model's own eight-level run on transistors
+    # Compare with the model's own eight-level run on transistors, by code and by the
+    # distance from each level to the model's input range for the transistors' code
     frames = transistor_levels(setting)
     model_codes = nominal.convert(np.array([vin for vin, _ in frames]))
-    differences = []
-    print(f"{'level':>5}  {'input V':>8}  {'transistors':>11}  {'model':>5}")
+    transitions = nominal.transitions_v()
+    differences, distances = [], []
+    print(f"{'level':>5}  {'input V':>8}  {'transistors':>11}  {'model':>5}  {'distance mV':>11}")
     for number, ((vin, code), predicted) in enumerate(zip(frames, model_codes), start=1):
         differences.append(abs(int(predicted) - code))
-        print(f"{number:>5}  {vin:>8.4f}  {code:>11}  {int(predicted):>5}")
+        distances.append(distance_to_code_v(transitions, vin, code))
+        print(f"{number:>5}  {vin:>8.4f}  {code:>11}  {int(predicted):>5}  {distances[-1] * 1e3:>11.4f}")
     print(f"agreement_lsb = {max(differences)}")
+    print(f"agreement_mv = {max(distances) * 1e3:.4f}")
+
+    # Edges that the fine searches on transistors find, for comparison outside the benches
+    for code in COMPARED_EDGES:
+        print(f"model_transition_{code}_v = {transitions[code - 1]:.7f}")
 
     # Linearity and spectrum over the mismatch draws
     worst, cycles = worst_linearity(setting, figures)

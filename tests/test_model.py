@@ -5,18 +5,44 @@ import pytest
 
 from crestcolumn import blocks
 from crestcolumn.levels import MeasurementError
-from crestcolumn.model import (BITS, CODES, BlockFigures, Converter, attenuation, ktc_noise_v,
+from crestcolumn.model import (BITS, CODES, BlockFigures, Converter, attenuation, distance_to_code_v, ktc_noise_v,
                                mismatched_weights, residual_fit)
 
 IDEAL_WEIGHTS = tuple(2 ** bit / CODES for bit in range(BITS))
 LSB = 1.0 / CODES
 
 
-def figures(weights=IDEAL_WEIGHTS, residual=(0.0, 0.0, 0.0), trip=0.8, drift=(0.0,) * BITS):
-    return BlockFigures(vrefp=1.3, vrefn=0.3, temp_c=27.0, weights=tuple(weights),
-                        residual_inputs_v=(0.35, 0.8, 1.25), residual_v=tuple(residual), trip_v=trip,
-                        reference_drift_v=tuple(drift), comparator_noise_v=0.1e-3,
-                        dac_capacitance_f=5e-12, reference_capacitance_f=3.7e-12)
+# C6 trips that put the later decisions' threshold where the first decision's lies, with
+# ideal weights, no residual, no drift and the trip at 0.8 V
+NEUTRAL_LATER_TRIPS = (1.05, 0.55)
+
+
+def neutral_later_trips(converter):
+    """C6 trips at which the later threshold follows the first decision's and the drift."""
+    trips = []
+    for msb in (1, 0):
+        word = (msb << (BITS - 1)) | (0b0111_1111 & ~(1 << (BITS - 2)))
+        target = converter.trip_top_v + converter.figures.reference_drift_v[1]
+        low, high = 0.0, 1.6
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if converter.top(converter.sampled_top(middle), word) > target:
+                high = middle
+            else:
+                low = middle
+        trips.append(0.5 * (low + high))
+    return tuple(trips)
+
+
+def figures(weights=IDEAL_WEIGHTS, residual=(0.0, 0.0, 0.0), trip=0.8, drift=(0.0,) * BITS, later=None):
+    def build(later_trips):
+        return BlockFigures(vrefp=1.3, vrefn=0.3, temp_c=27.0, weights=tuple(weights),
+                            residual_inputs_v=(0.35, 0.8, 1.25), residual_v=tuple(residual), trip_v=trip,
+                            reference_drift_v=tuple(drift), later_trip_v=tuple(later_trips),
+                            comparator_noise_v=0.1e-3, dac_capacitance_f=5e-12, reference_capacitance_f=3.7e-12)
+    if later is None:
+        later = neutral_later_trips(Converter(build(NEUTRAL_LATER_TRIPS)))
+    return build(later)
 
 
 def test_ideal_transfer():
@@ -69,6 +95,40 @@ def test_trip_and_drift_signs():
     assert np.allclose(transitions[~odd], ideal[~odd], atol=1e-9)
 
 
+def test_later_threshold():
+    print("C6 trips above the neutral ones raise every edge decided after C7, by MSB")
+    converter = Converter(figures())
+    assert np.allclose(converter.later_shift_v, 0.0, atol=1e-12)
+    assert np.allclose(figures().later_trip_v, NEUTRAL_LATER_TRIPS, atol=1e-12)
+
+    # After an MSB of 1 the threshold rises by a quarter LSB, after one of 0 it falls by a half
+    later = (NEUTRAL_LATER_TRIPS[0] + LSB / 4, NEUTRAL_LATER_TRIPS[1] - LSB / 2)
+    converter = Converter(figures(later=later))
+    assert np.allclose(converter.later_shift_v, [-LSB / 2, LSB / 4], atol=1e-12)
+    transitions = converter.transitions_v()
+    codes = np.arange(1, CODES)
+    ideal = 0.3 + codes * LSB
+    expected = np.where(codes >= 128, ideal + LSB / 4, ideal - LSB / 2)
+    expected[codes == 128] = 0.8
+    assert np.allclose(transitions, expected, atol=1e-9)
+
+
+def test_distance_to_code():
+    print("distance from an input to the model's range of a code, inside, below, above and at the ends")
+    transitions = Converter(figures()).transitions_v()
+    centre = 0.3 + 100.5 * LSB
+    assert distance_to_code_v(transitions, centre, 100) == 0.0
+    assert distance_to_code_v(transitions, centre, 101) == pytest.approx(LSB / 2, abs=1e-9)
+    assert distance_to_code_v(transitions, centre, 98) == pytest.approx(1.5 * LSB, abs=1e-9)
+    assert distance_to_code_v(transitions, 0.1, 0) == 0.0
+    assert distance_to_code_v(transitions, 1.5, CODES - 1) == 0.0
+    assert distance_to_code_v(transitions, 1.5, 0) == pytest.approx(1.5 - 0.3 - LSB, abs=1e-9)
+    with pytest.raises(ValueError):
+        distance_to_code_v(transitions, centre, CODES)
+    with pytest.raises(ValueError):
+        distance_to_code_v(transitions[:-1], centre, 100)
+
+
 def test_attenuation_and_weights():
     print("attenuation of scaled weights, and a short MSB")
     assert attenuation(IDEAL_WEIGHTS) == pytest.approx(1.0)
@@ -99,6 +159,49 @@ def test_mismatch_draws():
     rng = np.random.default_rng(5)
     ratios = np.array([mismatched_weights(IDEAL_WEIGHTS, rng)[0] / IDEAL_WEIGHTS[0] for _ in range(4000)])
     assert np.std(ratios) == pytest.approx(0.028 / 3, rel=0.1)
+
+
+def expected_spread(bit, unit_sigma):
+    """Relative sigma of bit's weight over the drawn array: its own units' mean, less its
+    share of the whole array, which every other unit moves too."""
+    count = 2 ** bit
+    share = count / CODES
+    return unit_sigma * np.sqrt((1 - share) ** 2 / count + (CODES - count) / CODES ** 2)
+
+
+def test_mismatch_every_bit():
+    print("each bit's weight spreads as its unit count and the kit's coefficient set, the MSB too")
+    from cells import cdac
+    unit_sigma = 0.028 / cdac.UNIT_SIZE_UM
+    rng = np.random.default_rng(11)
+    draws = np.array([mismatched_weights(IDEAL_WEIGHTS, rng) for _ in range(3000)]) / IDEAL_WEIGHTS
+    for bit in range(BITS):
+        print(f"bit {bit}: {np.std(draws[:, bit]):.3e} against {expected_spread(bit, unit_sigma):.3e}")
+        assert np.std(draws[:, bit]) == pytest.approx(expected_spread(bit, unit_sigma), rel=0.1)
+
+    # The MSB's spread is about a sixteenth of a unit's, far from a unit's or a 128th of it
+    assert np.std(draws[:, 7]) < 0.1 * unit_sigma
+    assert np.std(draws[:, 7]) > 0.03 * unit_sigma
+
+
+def test_mismatch_scales_with_the_coefficient(monkeypatch):
+    print("doubling the kit's coefficient doubles the spread of the smallest and the largest bit")
+    from crestcolumn import model
+    spreads = []
+    for coefficient in (0.028, 0.056):
+        monkeypatch.setattr(model, "MIM_MATCHING_UM", coefficient)
+        rng = np.random.default_rng(13)
+        draws = np.array([mismatched_weights(IDEAL_WEIGHTS, rng) for _ in range(2000)]) / IDEAL_WEIGHTS
+        spreads.append(np.std(draws, axis=0))
+    assert np.allclose(spreads[1] / spreads[0], 2.0, rtol=0.02)
+
+
+def test_model_constants_follow_the_cells():
+    print("unit area and reference unit count come from the cell writers")
+    from cells import cdac, refgen
+    from crestcolumn import model
+    assert model.DAC_UNIT_AREA_UM2 == cdac.UNIT_SIZE_UM ** 2
+    assert model.REFERENCE_UNITS == 2 * refgen.MAIN_UNITS + 2 ** refgen.TRIM_BITS - 1
 
 
 def test_noise_spreads_codes():
@@ -177,3 +280,36 @@ def test_block_log():
         blocks.parse("model_block top_before nan\nmodel_block done\n")
     with pytest.raises(MeasurementError):
         blocks.parse("model_block top_before 0.79\n")
+
+
+def threshold_values(offsets, bracket=2e-5):
+    centres = blocks.threshold_centres(IDEAL_WEIGHTS, 1.3, 0.3)
+    values = {}
+    for name, offset in zip(("c7", "c6_after_one", "c6_after_zero"), offsets):
+        values[f"{name}_trip"] = centres[name] + offset
+        values[f"{name}_bracket"] = bracket
+    return values
+
+
+def test_threshold_figures():
+    print("thresholds from bisection records: inside the windows, at an edge, missing and too coarse")
+    trip, later = blocks.threshold_figures(threshold_values((1e-3, -2e-3, 0.5e-3)), IDEAL_WEIGHTS, 1.3, 0.3)
+    assert trip == pytest.approx(0.801, abs=1e-12)
+    assert later == pytest.approx((1.048, 0.5505), abs=1e-12)
+    with pytest.raises(MeasurementError):
+        blocks.threshold_figures(threshold_values((0.0, blocks.THRESHOLD_HALF_WINDOW_V, 0.0)), IDEAL_WEIGHTS,
+                                 1.3, 0.3)
+    with pytest.raises(MeasurementError):
+        blocks.threshold_figures(threshold_values((0.0, 0.0, 0.0), bracket=1e-4), IDEAL_WEIGHTS, 1.3, 0.3)
+    values = threshold_values((0.0, 0.0, 0.0))
+    del values["c6_after_zero_bracket"]
+    with pytest.raises(MeasurementError):
+        blocks.threshold_figures(values, IDEAL_WEIGHTS, 1.3, 0.3)
+
+
+def test_thresholds_deck():
+    print("the thresholds deck bisects three decisions and ends with its done record")
+    lines = blocks.thresholds_circuit(1.3, 0.3, IDEAL_WEIGHTS)
+    assert sum(line.startswith("repeat ") for line in lines) == 3
+    assert lines[-2] == f'echo "{blocks.DONE}"'
+    assert any("{msb*vdd}" in line for line in lines)
