@@ -133,4 +133,32 @@ The port budgets were first derived with the top cell's buffers driven by a 0.15
 
 ## Routed logic too slow to simulate
 
-With the routed logic on the kit's cell transistors, converter_levels had not finished its 1.7 us after 30 minutes at tt and stopped at signoff's time-out, against about 4 minutes with the co-simulated RTL. The logic's roughly 1,400 transistors outnumber the analog devices several times, and at 20 ps steps ngspice evaluated them about 85,000 times. The converter decks now use KLU and steps of up to 200 ps between edges (tran 50p, tmax 200p), and the time-step control still resolves every edge. At tt the eight codes matched a run at 50 ps steps exactly, and the run took about 5 minutes. The same setting in the model's clocked frames (outside the benches) moved the sampling residual by up to 1.2 mV against 50 ps steps, and by up to 0.17 mV once chgtol was lowered to 1e-16, so the charge the switch leaves on the top plate is only as accurate as ngspice's charge tolerance allows. The model's frames keep 50 ps steps for that reason, and converter_levels' figures carry an uncertainty of up to about 0.3 LSB from it.
+With the routed logic on the kit's cell transistors, converter_levels had not finished its 1.7 us after 30 minutes at tt and stopped at signoff's time-out, against about 4 minutes with the co-simulated RTL. The logic's roughly 1,400 transistors outnumber the analog devices several times, and at 20 ps steps ngspice evaluated them about 85,000 times. The converter decks now use KLU and steps of up to 200 ps between edges (tran 50p, tmax 200p), and the time-step control still resolves every edge. At tt the eight codes matched a run at 50 ps steps exactly, and the run took about 5 minutes. The same setting in the model's clocked frames (outside the benches) moved the sampling residual by up to 1.2 mV against 50 ps steps, and by up to 0.17 mV once chgtol was lowered to 1e-16, so the charge the switch leaves on the top plate is only as accurate as ngspice's charge tolerance allows. The model's frames kept 50 ps steps for that reason, and converter_levels' figures carried an uncertainty of up to about 0.3 LSB from it, until the short-step windows of the next note replaced this setting.
+
+## Sampled charge set by the time step
+
+A review found the sampled top plate moving by -0.27 to +0.62 mV at ss_cold between converter_levels' setting (KLU, steps of up to 200 ps) and a run with 50 ps steps and the default solver. Two frames of converter_levels at tt (0.95 V, then 0.35 V), run outside the benches on a copy of its deck, showed where. Every decision of a frame moved by the same amount as the sampled top plate, and the reference output by less than 0.01 mV, so the error is made at the sampling edge, where the switch's channel charge splits while the top plate barely moves and the step control sees no reason to shorten the step.
+
+| Setting | Sampled top plate against 20 ps steps, default solver |
+|---|---|
+| KLU, 200 ps | +0.51 and +0.14 mV |
+| KLU, 100 ps | +0.51 and -0.05 mV |
+| KLU or default solver, 50 ps | +0.12 and -0.30 mV |
+| KLU, 200 ps, 20 ps from 0.2 ns before the sampling edge to 3.0 ns after it | -0.009 and +0.010 mV |
+| The same, with 20 ps around every evaluating edge too | -0.008 and +0.004 mV |
+
+KLU and the default solver agreed at 50 ps, so the solver was not the cause, and even 50 ps steps everywhere were 0.3 mV off. The converter decks, correction_search, converter_frame and the model's clocked runs now take breakpoints every 20 ps from 0.2 ns before each sampling edge to 3.0 ns after it, and from 0.2 ns before each evaluating edge to 0.6 ns after it (tb/step_grid.spice, written by tb/step_grid.py, and crestcolumn/stepgrid.py), with steps of up to 200 ps elsewhere. trim_search takes the same windows with its 50 ps steps. `make step_check` halves every step limit and compares the continuous figures, and its result is in the datasheet.
+
+## Model's first-decision trip from another circuit
+
+The model read one code above the transistors on 8 of 32 level conversions and never below, and the datasheet blamed a threshold that moved after the first decision. The model took its first-decision trip from comparator_noise's bisection, where the switch opens 1.2 ns before the evaluating edge and comp_en has been high for a cycle. In the converter the switch opens on the edge into C7, with comp_en rising on the same edge, 8.3 ns before the decision. On the redrawn comparator unit at tt the noise circuit put the trip 0.41 mV above mid-rail, and a bisection of the C7 decision in a clocked frame put it 1.73 mV above, so the model's thresholds sat 1.3 mV low and its codes read high. The fine search on transistors then put code 128's edge at 0.801764 V, which the clocked frame's trip places at 0.801733 V.
+
+Logging top minus ref at every decision of a frame against the model's prediction, decision by decision, also showed the threshold of the later decisions moving with the MSB, as the reference output does. The model now takes the first decision's trip and the C6 decision's trips after an MSB of 1 and of 0 from its own clocked runs (crestcolumn/blocks.py, thresholds_circuit), and applies the C6 shift beyond the average drift to every later decision. At tt the shift is +0.07 mV after a 1 and -0.28 mV after a 0. At tt the model then agreed with the transistors on all eight levels. With the clocked frame's trip but no C6 shift it read one level a code low, and with the noise circuit's trip and no shift it read two levels a code high.
+
+## Reference input routed across the evaluate clock
+
+In the first drawing of the comparator unit ref climbed to the input pair on metal4 across the ev_b bus, with 0.93 fF from ev_b to ref against 0.015 fF to inp, and the n-well dropped 2.1 um lower under the middle of the pair only, so six ref-side fingers and four inp-side fingers sat at the near edge. When ev_b fell, ref dropped 0.89 mV and the top plate 0.27 mV at ss_cold, which read as an offset of -1.68 mV at tt. ref now comes down on metal3 beside inp, mirrored about the pair's axis, and the n-well has one straight edge under the whole pair. ev_b couples 0.097 fF to ref and 0.028 fF to inp, clk and comp_en no longer couple to either input, and the comparator's own offset (trip minus ref) moved from -1.68 to -0.64 mV at tt. The opposite finger order balanced ev_b's coupling (0.071 and 0.055 fF) but spread the drain couplings to 2.89 and 3.22 fF, so the existing order was kept.
+
+## Output budgets without the buffers' derate
+
+The control outputs' budgets subtracted the top cell's buffer delays at their slow table values, while the flow's 5% derate applies only inside the block, so the path to a moving bottom plate took 2.31 ns against 2.3 ns at a 0.3 ns input edge. The buffer delays are now derated by 5% and rounded up to 10 ps, which tightens the budgets by 0.03 to 0.04 ns, and the flow then missed setup at the slow corner by 0.020 ns (dac6, dac7 and dac4). A clock tree of clkbuf_16 at both levels (CTS_BUF_LIST) cut the insertion delay by 0.04 ns, and setup now holds at the slow corner by 0.024 ns.
