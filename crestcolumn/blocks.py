@@ -327,11 +327,11 @@ def frames_circuit(vrefp, vrefn, inputs=FRAME_INPUTS_V, step_halved=0):
 
 # Comparator thresholds in a frame: the first decision at code 128's edge, and C6 after an
 # MSB of each sign at the edges of codes 192 and 64. Each window is centred where the
-# measured weights put the edge with no offset, and ends on a bracket of 23 uV.
+# measured weights put the edge with no offset, and ends on a bracket of 39 uV.
 THRESHOLDS = (("c7", None), ("c6_after_one", 1), ("c6_after_zero", 0))
-THRESHOLD_HALF_WINDOW_V = 6e-3
-THRESHOLD_STEPS = 9
-THRESHOLD_BRACKET_V = 2.5e-5
+THRESHOLD_HALF_WINDOW_V = 5e-3
+THRESHOLD_STEPS = 8
+THRESHOLD_BRACKET_V = 4e-5
 READ_AFTER_NS = 5.5
 
 

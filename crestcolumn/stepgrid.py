@@ -10,20 +10,20 @@ LARGEST_STEP = "200p"
 
 HEADER = [
     "* ngspice ends a time step at every corner of a PWL source, so steps stay at or",
-    "* below 20 ps from 0.2 ns before each sampling edge to 3.0 ns after it, and from",
-    "* 0.2 ns before each evaluating edge to 0.6 ns after it. Elsewhere they stay at",
-    "* or below max_step. step_halved=1 halves both limits for the step check: it",
-    "* brings the odd points of vgrid_half in from beyond the end of every run.",
+    "* below 20 ps in each window, from 0.2 ns before a sampling or evaluating edge.",
+    "* Elsewhere they stay at or below max_step. step_halved=1 halves both limits for",
+    "* the step check: it brings the odd points of vgrid_half in from beyond the end of",
+    "* every run.",
 ]
 
 
-def frame_windows(sampling_edge, decisions=8):
+def frame_windows(sampling_edge, decisions=8, sampling_points=SAMPLING_POINTS):
     """Windows of one frame: the sampling edge and the evaluating edge of each decision.
 
     sampling_edge is a function of a cycle offset that returns the edge's time as an
     expression; evaluating edges fall half a cycle after each decision cycle's start.
     """
-    windows = [(sampling_edge(0), SAMPLING_POINTS)]
+    windows = [(sampling_edge(0), sampling_points)]
     windows += [(sampling_edge(decision + 0.5), DECISION_POINTS) for decision in range(decisions)]
     return windows
 
@@ -40,7 +40,9 @@ def grid_lines(windows, largest_step=LARGEST_STEP, step_halved=0):
         start = f"{edge}-{LEAD}"
         even += [f"{{{start}+{index}*{HALF_GRID}}} 0" for index in range(0, count, 2)]
         odd += [f"{{{start}+{index}*{HALF_GRID}+grid_half_delay}} 0" for index in range(1, count, 2)]
-    lines = [*HEADER, f".param step_halved={step_halved}", ".param grid_half_delay={(1-step_halved)*1}",
+    lengths = sorted({count for _, count in windows}, reverse=True)
+    spans = " and ".join(f"{count * 0.01 - 0.2:.1f} ns" for count in lengths)
+    lines = [*HEADER, f"* The windows end {spans} after their edges.", f".param step_halved={step_halved}", ".param grid_half_delay={(1-step_halved)*1}",
              f".csparam max_step={{{largest_step}/(1+step_halved)}}"]
     for name, points in (("vgrid", even), ("vgrid_half", odd)):
         lines.append(f"{name} {name} 0 pwl(")

@@ -4,6 +4,7 @@
 import csv
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -31,6 +32,8 @@ NOISE_BISECTION_STEP = ("tran 20p 66n uic", "tran 50p 66n uic")
 # The eight levels with the logic co-simulated as RTL. The model judges the analog transfer,
 # and converter_levels runs the same levels with the routed logic on transistors.
 LEVELS_DECK = "tb/converter_levels_cosim.sp"
+COSIM_IMAGE = "build/rtl/sar_logic.vvp"
+COSIM_MISMATCH = "mismatched XSPICE/co-simulator"
 LEVEL_NAMES = ["vsrc", "track", "valid", "dout7", "dout6", "dout5", "dout4", "dout3", "dout2", "dout1", "dout0"]
 LEVELS = 8
 
@@ -164,8 +167,17 @@ def block_figures(setting):
 
 def transistor_levels(setting):
     """The eight levels converted by the analog blocks' transistors, as (input, code) pairs."""
-    body = add_threads(deck_body(LEVELS_DECK))
-    run(setting, "levels", body)
+    # Hand the co-simulated logic over from the run folder, because ngspice lowers the case
+    # of the path in sim_args and a project root with capitals would not be found
+    image = os.path.join(ROOT, COSIM_IMAGE)
+    if not os.path.isfile(image):
+        raise MeasurementError(f"{COSIM_IMAGE} is missing, run 'make rtl' first")
+    local = os.path.join(setting["folder"], os.path.basename(COSIM_IMAGE))
+    shutil.copyfile(image, local)
+    body = [line.replace(image, os.path.basename(COSIM_IMAGE)) for line in add_threads(deck_body(LEVELS_DECK))]
+    log = run(setting, "levels", body)
+    if COSIM_MISMATCH in log:
+        raise MeasurementError(f"the co-simulated logic did not load: '{COSIM_MISMATCH}'")
     frames = decode_frames(read_wrdata(os.path.join(setting["folder"], "levels.dat"), LEVEL_NAMES), setting["vdd"])
     if len(frames) != LEVELS:
         raise MeasurementError(f"expected {LEVELS} conversions on transistors, found {len(frames)}")

@@ -10,8 +10,8 @@ import time
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from crestcolumn import bench
-from crestcolumn.stepgrid import frame_windows, grid_lines
 from crestcolumn.levels import MeasurementError
+from crestcolumn.stepgrid import frame_windows, grid_lines
 from crestcolumn.trim import CODES, TEMPERATURES, UNTRIMMED, figures_from_search, offsets_mv, parse_search
 
 DECK = "trim_search.sp"
@@ -39,9 +39,12 @@ DRAW = 10000
 STOP_NS = 83
 
 # Largest time step, with steps of 20 ps at most around the sampling edge (C7's rising
-# edge) and the evaluating edge, where the sampled charge and the decision are made
+# edge) and the evaluating edge, where the sampled charge and the decision are made. The
+# switch's gate falls within 0.5 ns of the edge here, driven from a source through its
+# buffer, so the sampling window ends 1.4 ns after it.
 LARGEST_STEP = "50p"
 SAMPLING_CYCLE = 4
+SAMPLING_POINTS = 160
 
 
 def environment():
@@ -325,8 +328,8 @@ def write_deck(path, setting, cells, held):
         "",
         CIRCUIT.format(midpoint=midpoint_uv * 1e-6),
         "* short steps around the sampling and evaluating edges",
-        *grid_lines(frame_windows(lambda offset: f"tstart+{SAMPLING_CYCLE + offset:g}*tper", decisions=1),
-                    LARGEST_STEP, setting["step_halved"]),
+        *grid_lines(frame_windows(lambda offset: f"tstart+{SAMPLING_CYCLE + offset:g}*tper", decisions=1,
+                                  sampling_points=SAMPLING_POINTS), LARGEST_STEP, setting["step_halved"]),
         "",
         *control(midpoint_uv, setting["vdd"], held),
         ".end",
