@@ -1,6 +1,6 @@
 # Crossings
 
-The four sign-off corners pair slow transistors with slow passives at the low supply and fast transistors with fast passives at the high supply. The specification's ranges also allow the crossings below, so the shortest bench of each block was run once at each of them, outside CI, with `make crossings` (configuration tb/crossings.toml). The comparator unit is its extracted layout, the sample switch, the DAC and the reference generator in refgen_levels are schematics. Every figure comes from the crossings run of 2026-12-25 on the design of commit "Comparator unit drawn in Magic and judged on its extraction", whose logs are in build/crossings/CORNER.
+The four sign-off corners pair slow transistors with slow passives at the low supply and fast transistors with fast passives at the high supply. The specification's ranges also allow the crossings below, so the shortest bench of each block was run once at each of them, outside CI, with `make crossings` (configuration tb/crossings.toml). The comparator unit is its extracted layout, the sample switch, the DAC and the reference generator in refgen_levels are schematics. Every figure comes from the crossings run on the design of commit 2fecf1e ("Comparator unit drawn in Magic and judged on its extraction"), whose logs are in build/crossings/CORNER. The crossings were not run again after the comparator unit's input pair was redrawn (commit faabed2).
 
 | Crossing | Transistors | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|

@@ -22,13 +22,13 @@ A bare nfet_01v8_lvt of 16/0.25 um carries 20.7 uA at 0.555 V gate drive at tt a
 
 The first PMOS-input sizing (pair 16/0.35 um, 1/0.15 um hold and latch devices, 2 um second-stage tail) decided in 0.77 ns at tt and 1.04 ns at ss_cold, but trim_search found it wrong under mismatch. Of three samples, two decided 0 with the input 450 mV above the threshold, and one had 51 mV of offset. The latch nfets, stronger than the 1 um hold pfets, pulled the latch nodes down before the integration nodes had moved, so the latch settled on its own device mismatch. Its fast decision times came from the same fault.
 
-The fix weakens the latch against the hold devices: 4/0.15 um hold pfets, 1/0.5 um latch nfets and a 1/0.15 um second-stage tail. A mismatch sweep of the bare dtsa with ideal clock edges, run by hand outside the benches (eight seeds, tt), then gave offsets of -2 to 16 mV, set mainly by the pair. The kit's pfet_01v8_lvt has a Vt mismatch coefficient of 10.9 mV um, three times the nfet's, so the pair grew to 45/0.35 um (15.8 um^2 each). At minimum length it still carries enough current at 1.045 V common mode and ss_cold, where a 32/0.5 um pair took 2.7 ns. Two second stages driven directly by the integration nodes through nfets were also tried. Their offsets were small, but the pair's nodes then had to reach the nfet threshold at 1.045 V common mode, which took 3.2 to 3.8 ns at ss_cold.
+The fix weakens the latch against the hold devices: 4/0.15 um hold pfets, 1/0.5 um latch nfets and a 1/0.15 um second-stage tail. A mismatch sweep of the bare dtsa with ideal clock edges, run outside the benches on a copy of the comparator_decision deck (eight seeds, tt), then gave offsets of -2 to 16 mV, set mainly by the pair. The kit's pfet_01v8_lvt has a Vt mismatch coefficient of 10.9 mV um, three times the nfet's, so the pair grew to 45/0.35 um (15.8 um^2 each). At minimum length it still carries enough current at 1.045 V common mode and ss_cold, where a 32/0.5 um pair took 2.7 ns. Two second stages driven directly by the integration nodes through nfets were also tried. Their offsets were small, but the pair's nodes then had to reach the nfet threshold at 1.045 V common mode, which took 3.2 to 3.8 ns at ss_cold.
 
 ## Kickback moved the threshold over corners
 
-With a 12 um first-stage tail the comparator decided within 0.2 ns of the evaluate edge, while its inputs were still moving from the pair's turn-on kick (about 16 mV on the top plate and 7 mV on the reference output at tt, measured in a hand-run copy of the comparator_decision circuit). The DAC's top plate answers the kick through its bottom-plate drivers and the reference output through its mostly fixed main-N plates, so the kick reached the two inputs unequally. The bare dtsa has no offset, but in the unit the trip point read -6.4 mV at tt, +0.3 mV at ss_cold and -13.9 mV at ff_hot on comparator_decision. converter_levels then missed the 2 LSB of function_corners, with 2.64 LSB at ss_cold and 2.91 LSB at ff_hot after the typical correction.
+With a 12 um first-stage tail the comparator decided within 0.2 ns of the evaluate edge, while its inputs were still moving from the pair's turn-on kick (about 16 mV on the top plate and 7 mV on the reference output at tt, measured outside the benches on a copy of the comparator_decision deck). The DAC's top plate answers the kick through its bottom-plate drivers and the reference output through its mostly fixed main-N plates, so the kick reached the two inputs unequally. The bare dtsa has no offset, but in the unit the trip point read -6.4 mV at tt, +0.3 mV at ss_cold and -13.9 mV at ff_hot on comparator_decision. converter_levels then missed the 2 LSB of function_corners, with 2.64 LSB at ss_cold and 2.91 LSB at ff_hot after the typical correction.
 
-These attempts were run by hand on the same circuit (trip spread from ss_cold to ff_hot):
+These attempts were run outside the benches on copies of the same deck (trip spread from ss_cold to ff_hot):
 
 | Attempt | Change | Spread |
 |---|---|---|
@@ -99,7 +99,7 @@ On the extracted unit the trip point at code 16 read -3.9 mV at tt, near 0 at ss
 |---|---|---|
 | 1 | 1.5 pF more on the reference output (0.75 pF to main-P's plate, 0.75 pF to vrefn), so both inputs see about 5.2 pF | -4.5 to -1.3 mV, no better |
 | 2 | Every DAC driver four times the first cut's width | -0.6 to +0.8 mV |
-| 3 | DAC drivers sized for equal pfet and nfet time constants of 0.18 ns at ss_cold | -2.3 to -1.3 mV (at every corner, in the .ci/run of 2026-12-25) |
+| 3 | DAC drivers sized for equal pfet and nfet time constants of 0.18 ns at ss_cold | -2.3 to -1.3 mV (at every corner, in a .ci/run made before commit 911d34a, whose commit was not recorded) |
 
 The pair's turn-on kick reaches both inputs. The reference output's main-N plates sit on the vrefn rail, but the DAC's bottom plates reach theirs only through the bit drivers, so for the first nanosecond the top plate moves more than the reference, by an amount that grows with the kick's speed at ff_hot. Attempt 1 showed that capacitance alone is not the cause. Low-resistance drivers (attempts 2 and 3) remove most of the spread.
 
@@ -121,7 +121,7 @@ The lvt transmission gate's injection grew with vin by 0.33 to 0.98% over the co
 
 ## Eight levels at ff_hot near the limit
 
-After the typical correction was refitted from the extracted unit, converter_levels read 0.43, 1.29, 1.00 and 1.91 LSB at tt, ss_cold, ss_hot and ff_hot, the last from code 248 at 1.25 V, where the raw gain is highest. The DAC's top-plate wiring estimate of 60 fF also counted the route inside the comparator unit, which its extraction now carries. It was set again from the drawn reference generator's extraction (see cells/cdac.py), to 35 fF, and the correction was refitted. The levels then read 0.76, 1.20, 0.98 and 1.51 LSB in the .ci/run of 2026-12-25. The 1 LSB design target is still missed at ss_cold and ff_hot, because the raw gain spreads by 1.45% over the corners.
+After the typical correction was refitted from the extracted unit, converter_levels read 0.43, 1.29, 1.00 and 1.91 LSB at tt, ss_cold, ss_hot and ff_hot, the last from code 248 at 1.25 V, where the raw gain is highest. The DAC's top-plate wiring estimate of 60 fF also counted the route inside the comparator unit, which its extraction now carries. It was set again from the drawn reference generator's extraction (see cells/cdac.py), to 35 fF, and the correction was refitted. The levels then read 0.76, 1.20, 0.98 and 1.51 LSB in a .ci/run made before commit 911d34a, whose commit was not recorded. The 1 LSB design target is still missed at ss_cold and ff_hot, because the raw gain spreads by 1.45% over the corners.
 
 ## Set-type flip-flops over the control outputs' budget
 
@@ -162,3 +162,7 @@ In the first drawing of the comparator unit ref climbed to the input pair on met
 ## Output budgets without the buffers' derate
 
 The control outputs' budgets subtracted the top cell's buffer delays at their slow table values, while the flow's 5% derate applies only inside the block, so the path to a moving bottom plate took 2.31 ns against 2.3 ns at a 0.3 ns input edge. The buffer delays are now derated by 5% and rounded up to 10 ps, which tightens the budgets by 0.03 to 0.04 ns, and the flow then missed setup at the slow corner by 0.020 ns (dac6, dac7 and dac4). A clock tree of clkbuf_16 at both levels (CTS_BUF_LIST) cut the insertion delay by 0.04 ns, and setup now holds at the slow corner by 0.024 ns.
+
+## Co-simulated logic not found under a root with capitals
+
+The first .ci/run of the model's new thresholds failed at every corner: the model's eight-level run decoded no conversion, and the DAC fault could catch nothing. The clone lay in a folder whose name held capitals, and ngspice lowers the case of the RTL image's path in d_cosim's sim_args, so Icarus found no file and the logic never started (ngspice warned of mismatched co-simulator port counts and went on). The model now copies the image into its run folder and names it there, and fails on that warning. converter_levels_cosim, which has no row, still names the image by its absolute path.
