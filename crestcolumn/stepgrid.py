@@ -42,7 +42,8 @@ def grid_lines(windows, largest_step=LARGEST_STEP, step_halved=0):
         odd += [f"{{{start}+{index}*{HALF_GRID}+grid_half_delay}} 0" for index in range(1, count, 2)]
     lengths = sorted({count for _, count in windows}, reverse=True)
     spans = " and ".join(f"{count * 0.01 - 0.2:.1f} ns" for count in lengths)
-    lines = [*HEADER, f"* The windows end {spans} after their edges.", f".param step_halved={step_halved}", ".param grid_half_delay={(1-step_halved)*1}",
+    lines = [*HEADER, f"* The windows end {spans} after their edges.",
+             f".param step_halved={step_halved}", ".param grid_half_delay={(1-step_halved)*1}",
              f".csparam max_step={{{largest_step}/(1+step_halved)}}"]
     for name, points in (("vgrid", even), ("vgrid_half", odd)):
         lines.append(f"{name} {name} 0 pwl(")
