@@ -337,3 +337,10 @@ routed netlist on the kit's cell transistors. That run took 25 min 21 s on eight
        outside a search.
      - converter_power_fast
      - not built yet (signoff/pending: fast_mode)
+   * - R36
+     - Cell netlists lack junctions and in-cell wiring, so power reads low; the logic can
+       power up where no frame ends.
+     - medium
+     - Datasheet and README say so; the datasheet asks for rst_n after power-up.
+     - doc/datasheet.md and README.md
+     - shown in both

@@ -28,7 +28,7 @@ Every figure below comes from the `.ci/run` on a clean clone of commit ca8f156, 
 | Eight levels after the typical correction | 1 LSB at tt | 0.57 LSB | tt | schematic | ca8f156 |
 | Eight levels after the typical correction | 2 LSB max | 1.68 LSB | ff_hot | schematic | ca8f156 |
 | Raw gain error (reported) | | 3.23 % | ff_hot | schematic | ca8f156 |
-| Power at 5 MS/s | 250 uW max | 171.3 uW | tt | schematic | ca8f156 |
+| Power at 5 MS/s | 250 uW max | 171.3 uW | tt | schematic; the logic's cells from the kit's cell netlists, without junction areas or wiring inside the cells, so vdd reads low | ca8f156 |
 | Model against transistors, codes | 1 LSB max | 1 LSB | ss_cold, ss_hot, ff_hot | model and schematic | ca8f156 |
 | Model against transistors, distance from the model's range (reported) | | 0.59 mV | ff_hot | model and schematic | ca8f156 |
 | DNL, 100 mismatch draws | 0.5 LSB max | 0.40 LSB | ss_hot | model | ca8f156 |

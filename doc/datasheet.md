@@ -23,7 +23,7 @@ The comparator unit (sense amplifier, output latch, comparator clock and referen
 | vin | analog in | Input, 0.3 to 1.3 V, from a source of up to 1 kOhm |
 | vrefp, vrefn | analog in | Reference rails, 1.3 V and 0.3 V |
 | clk | in | 60 MHz clock, 50% duty |
-| rst_n | in | Asynchronous reset, active low |
+| rst_n | in | Asynchronous reset, active low. Assert it after power-up, because the logic can start in a state that never ends a frame. |
 | start | in | Sampled on a rising clk edge in idle. Held high, frames run back to back |
 | trim[4:0] | in | Reference generator trim code, static |
 | dout[7:0] | out | Code of the last frame, held until the next frame ends |
@@ -77,7 +77,7 @@ Corners: tt is 1.80 V and 27 C, ss_cold 1.71 V and -20 C, ss_hot 1.71 V and 85 C
 | Offset at -20 C and at 85 C with the 27 C code held, worst of the first 8 samples | reported | 1.35 and 2.15 mV | | | | schematic (extracted unit) | trim_search |
 | Eight levels, worst error after the typical correction | 1 LSB at tt, 2 LSB max | 0.57 | 1.24 | 1.02 | 1.68 | schematic | converter_levels |
 | Raw gain error | reported | 2.44 % | 1.78 % | 2.16 % | 3.23 % | schematic | converter_levels |
-| Power at 5 MS/s, vdd plus both reference rails | 250 uW max | 171.3 | | | | schematic | converter_power |
+| Power at 5 MS/s, vdd plus both reference rails | 250 uW max | 171.3 | | | | schematic; the logic's cells from the kit's cell netlists, without junction areas or wiring inside the cells, so vdd reads low | converter_power |
 | Model against transistors, largest code difference on the eight levels | 1 LSB max | 0 | 1 | 1 | 1 | model and schematic | model |
 | Model against transistors, largest distance of a level from the model's range for its code | reported | 0 mV | 0.12 mV | 0.20 mV | 0.59 mV | model and schematic | model |
 | DNL, worst of 100 mismatch draws | 0.5 LSB max | 0.38 | 0.39 | 0.40 | 0.36 | model | model |
@@ -89,7 +89,7 @@ Corners: tt is 1.80 V and 27 C, ss_cold 1.71 V and -20 C, ss_hot 1.71 V and 85 C
 | Setup and hold slack, slow Liberty (ss, 1.60 V, -40 C), 5% derate | 0 ns min | 0.024 and 0.632 | | | | routed logic | logic_flow |
 | Setup and hold slack, fast Liberty (ff, 1.95 V, -40 C), 5% derate | 0 ns min | 1.038 and 0.301 | | | | routed logic | logic_flow |
 
-The power splits into 140.4 uW from vdd (analog blocks, the top cell's buffers, the clock buffer and the logic), 23.7 uW from vrefp and 7.2 uW returned into vrefn, which the sum counts at its magnitude. It was 158.3 uW in the run of commit 911d34a. Since then the logic's clock tree is built of clkbuf_16 and the benches take short steps at the sampling and evaluating edges, and the share of each in the change was not measured. At the slow Liberty corner the control outputs' worst setup slack is 24 ps (dac[7]).
+The power splits into 140.4 uW from vdd (analog blocks, the top cell's buffers, the clock buffer and the logic), 23.7 uW from vrefp and 7.2 uW returned into vrefn, which the sum counts at its magnitude. The logic's cells are simulated from the kit's cell netlists, which carry no junction areas and no wiring inside the cells, so the figure leaves out part of the logic's switching power and the chip draws more from vdd. At the slow Liberty corner the control outputs' worst setup slack is 24 ps (dac[7]).
 
 A trimmed offset is set at 27 C. On the first eight samples the code held from 27 C leaves at most 1.35 mV at -20 C and 2.15 mV at 85 C, so a column trimmed once at room temperature can exceed 2 mV at the hot end. The on-chip search, which trims again at temperature, is not built yet.
 
